@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval delay {
     # a step must be far above the simulator's tolerances to be an edge
     variable least_swing 1e-3
@@ -5,155 +7,6 @@ namespace eval delay {
     # a solved node may wander by the simulator's voltage tolerance
     # (vntol, 1 uV by default) while the input sits on a level
     variable wander 1e-6
-}
-
-proc delay::number {text what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        error "$what: \"$text\" is not a number"
-    }
-    set value [expr {double($text)}]
-    if {abs($value) == Inf} {
-        error "$what: \"$text\" is out of range"
-    }
-    return $value
-}
-
-proc delay::setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        error "environment variable $name is not set"
-    }
-    return [string trim $::env($name)]
-}
-
-proc delay::supply {} {
-    set vdd [number [setting SIGNOFF_VDD] SIGNOFF_VDD]
-    if {$vdd <= 0} {
-        error "SIGNOFF_VDD: supply $vdd V is not positive"
-    }
-    return $vdd
-}
-
-proc delay::folder {} {
-    set dir [setting SIGNOFF_DIR]
-    if {![file isdirectory $dir]} {
-        error "SIGNOFF_DIR: $dir is not a folder"
-    }
-    return $dir
-}
-
-proc delay::column {name} {
-    set name [string tolower $name]
-    regexp {^v\((.+)\)$} $name -> name
-    return $name
-}
-
-# wrdata writes a header only with wr_vecnames and a single time column
-# only with wr_singlescale; without a header the vectors are taken in
-# the order given, each after its own time column or after one shared
-proc delay::read_table {path wanted} {
-    if {![file exists $path]} {
-        error "$path: file not found"
-    }
-    if {[catch {open $path r} chan]} {
-        error "$path: cannot read: $chan"
-    }
-    set text [read $chan]
-    close $chan
-    if {[string trim $text] eq ""} {
-        error "$path: file is empty"
-    }
-    set lines [split $text \n]
-    set line_number 0
-    foreach line $lines {
-        incr line_number
-        if {[string trim $line] ne ""} {
-            break
-        }
-    }
-    set fields [regexp -all -inline {\S+} $line]
-    set width [llength $fields]
-    set count [llength $wanted]
-
-    # column layout
-    if {[catch {number [lindex $fields 0] header}]} {
-        set names [lmap field $fields {column $field}]
-        if {[lindex $names 0] ne "time"} {
-            error "$path line $line_number: header does not start with time: [string trim $line]"
-        }
-        set vectors [lsearch -all -inline -not -exact $names time]
-        if {[llength [lsort -unique $vectors]] != [llength $vectors]} {
-            error "$path line $line_number: header names a column twice: [string trim $line]"
-        }
-        set clocks [lsearch -all -exact $names time]
-        set positions {}
-        foreach name $wanted {
-            set position [lsearch -exact $names [column $name]]
-            if {$position < 0} {
-                error "$path line $line_number: no column [column $name] in header: [string trim $line]"
-            }
-            lappend positions $position
-        }
-        set first [expr {$line_number + 1}]
-    } elseif {$width == $count + 1} {
-        set clocks 0
-        set positions {}
-        for {set i 1} {$i <= $count} {incr i} {
-            lappend positions $i
-        }
-        set first $line_number
-    } elseif {$width == 2 * $count} {
-        set clocks {}
-        set positions {}
-        for {set i 0} {$i < $width} {incr i 2} {
-            lappend clocks $i
-            lappend positions [expr {$i + 1}]
-        }
-        set first $line_number
-    } else {
-        error "$path line $line_number: $width fields without a header; expected [expr {$count + 1}] or [expr {2 * $count}] for time and [join $wanted {, }]"
-    }
-
-    # data rows
-    set times {}
-    set columns [lrepeat $count {}]
-    set line_number [expr {$first - 1}]
-    foreach line [lrange $lines $line_number end] {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "$path line $line_number: [llength $fields] fields, expected $width"
-        }
-        set values [lmap field $fields {number $field "$path line $line_number"}]
-        set time [lindex $values 0]
-        foreach clock $clocks {
-            if {[lindex $values $clock] != $time} {
-                error "$path line $line_number: time columns disagree: [string trim $line]"
-            }
-        }
-        if {[llength $times] && $time <= [lindex $times end]} {
-            error "$path line $line_number: time $time does not increase on [lindex $times end]"
-        }
-        lappend times $time
-        set i 0
-        foreach position $positions {
-            lset columns $i end+1 [lindex $values $position]
-            incr i
-        }
-    }
-    if {[llength $times] < 3} {
-        error "$path: [llength $times] data rows, too few for a step"
-    }
-    return [list $times {*}$columns]
-}
-
-proc delay::interpolate {times values i level} {
-    set before [lindex $values $i]
-    set after [lindex $values $i+1]
-    set fraction [expr {($level - $before) / ($after - $before)}]
-    return [expr {[lindex $times $i] + $fraction * ([lindex $times $i+1] - [lindex $times $i])}]
 }
 
 proc delay::steps {times inputs path} {
@@ -202,7 +55,7 @@ proc delay::steps {times inputs path} {
         set time [lindex $times $start]
         for {set j $start} {$j < $end} {incr j} {
             if {$sign * ([lindex $inputs $j+1] - $middle) >= 0} {
-                set time [interpolate $times $inputs $j $middle]
+                set time [table::interpolate $times $inputs $j $middle]
                 break
             }
         }
@@ -215,7 +68,7 @@ proc delay::steps {times inputs path} {
 }
 
 proc delay::delays {path supply} {
-    lassign [read_table $path {vdiff out}] times inputs outputs
+    lassign [table::load $path {vdiff out}] times inputs outputs
     set threshold [expr {$supply / 2.0}]
     set found [steps $times $inputs $path]
     set last [expr {[llength $times] - 1}]
@@ -232,9 +85,9 @@ proc delay::delays {path supply} {
             set before [lindex $outputs $i]
             set after [lindex $outputs $i+1]
             if {$before < $threshold && $after >= $threshold} {
-                lappend crossings [list rise [interpolate $times $outputs $i $threshold]]
+                lappend crossings [list rise [table::interpolate $times $outputs $i $threshold]]
             } elseif {$before >= $threshold && $after < $threshold} {
-                lappend crossings [list fall [interpolate $times $outputs $i $threshold]]
+                lappend crossings [list fall [table::interpolate $times $outputs $i $threshold]]
             }
         }
         if {[llength $crossings] == 0} {
@@ -266,13 +119,13 @@ proc delay::main {arguments} {
         error "usage: tclsh benches/delay.tcl common-mode ?common-mode ...?"
     }
     foreach cm $arguments {
-        number $cm "common mode"
+        table::number $cm "common mode"
     }
     if {[llength [lsort -unique -real $arguments]] != [llength $arguments]} {
         error "a common mode is given twice: [join $arguments { }]"
     }
-    set supply [supply]
-    set dir [folder]
+    set supply [table::supply]
+    set dir [table::folder]
 
     # worst of each edge
     set lines {}
@@ -300,9 +153,5 @@ proc delay::main {arguments} {
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[catch {delay::main $::argv} lines]} {
-        puts stderr "delay: $lines"
-        exit 1
-    }
-    puts [join $lines \n]
+    table::run delay delay::main
 }

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval trimfit {
     variable codes 128
     variable middle 64
@@ -6,41 +8,9 @@ namespace eval trimfit {
     variable wrong_way_mv 0.05
 }
 
-proc trimfit::number {text what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        error "$what: \"$text\" is not a number"
-    }
-    set value [expr {double($text)}]
-    if {abs($value) == Inf} {
-        error "$what: \"$text\" is out of range"
-    }
-    return $value
-}
-
-proc trimfit::folder {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || [string trim $::env(SIGNOFF_DIR)] eq ""} {
-        error "environment variable SIGNOFF_DIR is not set"
-    }
-    set dir [string trim $::env(SIGNOFF_DIR)]
-    if {![file isdirectory $dir]} {
-        error "SIGNOFF_DIR: $dir is not a folder"
-    }
-    return $dir
-}
-
 proc trimfit::read_trips {path} {
     variable codes
-    if {![file exists $path]} {
-        error "$path: file not found"
-    }
-    if {[catch {open $path r} chan]} {
-        error "$path: cannot read: $chan"
-    }
-    set text [read $chan]
-    close $chan
-    if {[string trim $text] eq ""} {
-        error "$path: file is empty"
-    }
+    set text [table::text $path]
     set trips {}
     set line_number 0
     foreach line [split $text \n] {
@@ -54,7 +24,7 @@ proc trimfit::read_trips {path} {
             error "$path line $line_number: [llength $fields] fields, expected code and trip_mv: $line"
         }
         lassign $fields code_text trip_text
-        set code [number $code_text "$path line $line_number"]
+        set code [table::number $code_text "$path line $line_number"]
         if {$code != round($code) || $code < 0 || $code >= $codes} {
             error "$path line $line_number: code $code_text is not a whole number from 0 to [expr {$codes - 1}]"
         }
@@ -62,7 +32,7 @@ proc trimfit::read_trips {path} {
         if {[dict exists $trips $code]} {
             error "$path line $line_number: code $code appears twice"
         }
-        dict set trips $code [number $trip_text "$path line $line_number"]
+        dict set trips $code [table::number $trip_text "$path line $line_number"]
     }
     set missing {}
     for {set code 0} {$code < $codes} {incr code} {
@@ -83,7 +53,7 @@ proc trimfit::main {arguments} {
     if {[llength $arguments] != 0} {
         error "usage: tclsh benches/trimfit.tcl"
     }
-    set path [file join [folder] trim.txt]
+    set path [file join [table::folder] trim.txt]
     set trips [read_trips $path]
     set first [dict get $trips 0]
     set centre [dict get $trips $middle]
@@ -115,13 +85,10 @@ proc trimfit::main {arguments} {
         [format "range_mv = %.4f" $range] \
         [format "step_mv = %.4f" $largest] \
         [format "pretrim_mv = %.4f" [expr {abs($centre)}]] \
+        [format "slope_mv = %.4f" [expr {$last - $first}]] \
         "nonmono_steps = $wrong_way"]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[catch {trimfit::main $::argv} lines]} {
-        puts stderr "trimfit: $lines"
-        exit 1
-    }
-    puts [join $lines \n]
+    table::run trimfit trimfit::main
 }

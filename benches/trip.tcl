@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval trip {
     variable modes {offset shift}
     variable reference 0.8
@@ -6,112 +8,11 @@ namespace eval trip {
     # a solved node may wander by the simulator's voltage tolerance
     # (vntol, 1 uV by default) without the ramp turning back
     variable wander 1e-6
-}
 
-proc trip::number {text what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        error "$what: \"$text\" is not a number"
-    }
-    set value [expr {double($text)}]
-    if {abs($value) == Inf} {
-        error "$what: \"$text\" is out of range"
-    }
-    return $value
-}
-
-proc trip::setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        error "environment variable $name is not set"
-    }
-    return [string trim $::env($name)]
-}
-
-proc trip::supply {} {
-    set vdd [number [setting SIGNOFF_VDD] SIGNOFF_VDD]
-    if {$vdd <= 0} {
-        error "SIGNOFF_VDD: supply $vdd V is not positive"
-    }
-    return $vdd
-}
-
-proc trip::folder {} {
-    set dir [setting SIGNOFF_DIR]
-    if {![file isdirectory $dir]} {
-        error "SIGNOFF_DIR: $dir is not a folder"
-    }
-    return $dir
-}
-
-proc trip::column {name} {
-    set name [string tolower $name]
-    regexp {^v\((.+)\)$} $name -> name
-    return $name
-}
-
-proc trip::read_table {path {input vdiff} {output out}} {
-    if {![file exists $path]} {
-        error "$path: file not found"
-    }
-    if {[catch {open $path r} chan]} {
-        error "$path: cannot read: $chan"
-    }
-    set text [read $chan]
-    close $chan
-    if {[string trim $text] eq ""} {
-        error "$path: file is empty"
-    }
-
-    # header line
-    set lines [split $text \n]
-    set line_number 0
-    foreach line $lines {
-        incr line_number
-        if {[string trim $line] ne ""} {
-            break
-        }
-    }
-    set names [lmap field [regexp -all -inline {\S+} $line] {column $field}]
-    if {[lindex $names 0] ne "time"} {
-        error "$path line $line_number: header does not start with time: [string trim $line]"
-    }
-    if {[llength [lsort -unique $names]] != [llength $names]} {
-        error "$path line $line_number: header names a column twice: [string trim $line]"
-    }
-    set width [llength $names]
-    foreach name [list [column $input] [column $output]] {
-        if {$name ni $names} {
-            error "$path line $line_number: no column $name in header: [string trim $line]"
-        }
-    }
-    set input_column [lsearch -exact $names [column $input]]
-    set output_column [lsearch -exact $names [column $output]]
-
-    # data rows
-    set times {}
-    set inputs {}
-    set outputs {}
-    foreach line [lrange $lines $line_number end] {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "$path line $line_number: [llength $fields] fields, header has $width"
-        }
-        set values [lmap field $fields {number $field "$path line $line_number"}]
-        set time [lindex $values 0]
-        if {[llength $times] && $time <= [lindex $times end]} {
-            error "$path line $line_number: time $time does not increase on [lindex $times end]"
-        }
-        lappend times $time
-        lappend inputs [lindex $values $input_column]
-        lappend outputs [lindex $values $output_column]
-    }
-    if {[llength $times] < 3} {
-        error "$path: [llength $times] data rows, too few for a ramp"
-    }
-    return [list $times $inputs $outputs]
+    # an output that stays on one side through the window reads as a trip
+    # point this far out on that side, past any limit, so the row fails
+    # without breaking the run
+    variable outside 1.0
 }
 
 proc trip::crossings {times inputs outputs first last threshold} {
@@ -154,27 +55,38 @@ proc trip::single_crossing {found edge ramp path} {
 # so the mean of the two readings cancels it
 proc trip::trip_point {path supply {input vdiff} {output out}} {
     variable wander
-    lassign [read_table $path $input $output] times inputs outputs
+    variable outside
+    lassign [table::load $path [list $input $output]] times inputs outputs
     set last [expr {[llength $inputs] - 1}]
 
     # split at the peak
     set top [lindex [lsort -real -decreasing $inputs] 0]
     set peak [lsearch -exact -real $inputs $top]
     if {$peak == 0 || [lindex $inputs end] >= $top - $wander} {
-        error "$path: no up ramp followed by a down ramp on [column $input]"
+        error "$path: no up ramp followed by a down ramp on [table::column $input]"
     }
     for {set i 0} {$i < $last} {incr i} {
         set step [expr {[lindex $inputs $i+1] - [lindex $inputs $i]}]
         if {($i < $peak && $step < -$wander) || ($i >= $peak && $step > $wander)} {
             set time [lindex $times $i+1]
-            error "$path: [column $input] turns back at time $time; expected one up ramp then one down ramp"
+            error "$path: [table::column $input] turns back at time $time; expected one up ramp then one down ramp"
         }
     }
 
-    # one edge per ramp
+    # output on one side throughout, or already high at the foot of the ramp
     set threshold [expr {$supply / 2.0}]
     set up [crossings $times $inputs $outputs 0 $peak $threshold]
     set down [crossings $times $inputs $outputs $peak $last $threshold]
+    set foot [lindex [lsort -real $inputs] 0]
+    set high_at_foot [expr {[llength $up] && [lindex $up 0 0] eq "rise" && [lindex $up 0 1] - $foot <= $wander}]
+    if {$high_at_foot || ([llength $up] == 0 && [llength $down] == 0)} {
+        if {$high_at_foot || [lindex $outputs $peak] >= $threshold} {
+            return [expr {-$outside}]
+        }
+        return $outside
+    }
+
+    # one edge per ramp
     set rising [single_crossing $up rise up $path]
     set falling [single_crossing $down fall down $path]
     return [expr {($rising + $falling) / 2.0}]
@@ -222,8 +134,8 @@ proc trip::main {arguments} {
         set output out
     }
     # trip points
-    set supply [supply]
-    set dir [folder]
+    set supply [table::supply]
+    set dir [table::folder]
 
     set trips {}
     set cms [expr {$mode eq "offset" ? [list $reference] : [list $reference {*}$shifted]}]
@@ -245,9 +157,5 @@ proc trip::main {arguments} {
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[catch {trip::main $::argv} lines]} {
-        puts stderr "trip: $lines"
-        exit 1
-    }
-    puts [join $lines \n]
+    table::run trip trip::main
 }

@@ -1,86 +1,4 @@
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-set failures 0
-cd $root
-
-# settings maps a variable to its value, or to {} to leave it unset
-proc run {routine dir arguments {settings {}}} {
-    set saved {}
-    set settings [dict merge [dict create SIGNOFF_DIR $dir SIGNOFF_VDD 1.2] $settings]
-    dict for {name value} $settings {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-        }
-        if {$value eq ""} {
-            unset -nocomplain ::env($name)
-        } else {
-            set ::env($name) $value
-        }
-    }
-    set command [list [info nameofexecutable] [file join benches $routine.tcl] {*}$arguments]
-    set chan [open |[list {*}$command 2>@1] r]
-    set output [read $chan]
-    set status 0
-    if {[catch {close $chan} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
-    }
-    dict for {name value} $settings {
-        if {[dict exists $saved $name]} {
-            set ::env($name) [dict get $saved $name]
-        } else {
-            unset -nocomplain ::env($name)
-        }
-    }
-    return [list $status [string trim $output]]
-}
-
-proc report {name problem} {
-    if {$problem eq ""} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name: $problem"
-        incr ::failures
-    }
-}
-
-# expected maps each figure to its value and tolerance
-proc expect {name result expected} {
-    lassign $result status output
-    if {$status != 0} {
-        report $name "exit $status: $output"
-        return
-    }
-    set figures {}
-    foreach line [split $output \n] {
-        if {![regexp {^(\S+) = (\S+)$} $line -> figure value] || ![string is double -strict $value]} {
-            report $name "unparsed line: $line"
-            return
-        }
-        dict set figures $figure $value
-    }
-    set problems {}
-    dict for {figure pair} $expected {
-        lassign $pair value tolerance
-        if {![dict exists $figures $figure]} {
-            lappend problems "no $figure"
-        } elseif {abs([dict get $figures $figure] - $value) > $tolerance} {
-            lappend problems "$figure = [dict get $figures $figure], expected $value"
-        }
-    }
-    report $name [join $problems {; }]
-}
-
-proc expect_failure {name result pattern} {
-    lassign $result status output
-    if {$status == 0} {
-        report $name "exit 0, expected a failure: [join [split $output \n] {, }]"
-    } elseif {![regexp -nocase -- $pattern $output]} {
-        report $name "exit $status without \"$pattern\": $output"
-    } else {
-        report $name ""
-    }
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 # clean ramp with its input moved by offset volts
 proc shifted {from to offset} {
@@ -101,6 +19,11 @@ set clean [file join $cases trip_clean]
 expect trip_clean [run trip $clean offset] {trip_mv {1.25 0.01} offset_mv {1.25 0.01}}
 expect trip_ngspice [run trip [file join $cases trip_ngspice] offset] {trip_mv {1.30 0.02} offset_mv {1.30 0.02}}
 expect trip_columns [run trip $clean {offset v(vdiff) v(out)}] {trip_mv {1.25 0.01}}
+
+# output on one side of the window, either way
+expect trip_stuck_high [run trip [file join $cases trip_stuck_high] offset] {trip_mv {-1000 0.01} offset_mv {1000 0.01}}
+expect trip_stuck_high_throughout [run trip [file join $cases trip_stuck_high_throughout] offset] {trip_mv {-1000 0.01} offset_mv {1000 0.01}}
+expect trip_stuck_low [run trip [file join $cases trip_stuck_low] offset] {trip_mv {1000 0.01} offset_mv {1000 0.01}}
 
 # shift, worst first and worst last
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] flutail_test_trip_[pid]]
