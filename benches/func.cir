@@ -8,6 +8,10 @@ flutail function bench
 VDD VDD 0 {vdd}
 VIO vio 0 {vdd}
 
+* the comparator ahead of every bench cell, so that a mismatch seed gives
+* its devices the same draws as in the decks on flutail_analog
+xdut VDD 0 INP INN VCM IBIAS EN CLK OUT RDY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 flutail
+
 * clock and enable through kit buffers
 Vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 Ven en_src 0 pwl(0 0 320n 0 321n {vdd})
@@ -29,8 +33,6 @@ Vn inn_src 0 pwl(0 0.8015 6.2u 0.8015 6.201u 0.7985 6.4u 0.7985 6.401u 0.81 6.6u
 + 7.601u 0.9015 7.8u 0.9015 7.801u 0.8985 8.0u 0.8985 8.001u 0.91 8.2u 0.91 8.201u 0.89)
 Rp inp_src INP 10k
 Rn inn_src INN 10k
-
-xdut VDD 0 INP INN VCM IBIAS EN CLK OUT RDY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 flutail
 
 * output load: one cell input and 20 fF
 xout_load out_load OUT vio 0 sg13g2_inv_1
