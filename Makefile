@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LOGIC := $(BUILD)/logic/flutail_ctrl.v $(BUILD)/logic/flutail_ctrl.spice
 CONFIG := signoff/flutail.toml
 
-.PHONY: all setup tools netlists logic sim test check clean
+.PHONY: all setup tools netlists logic layout layout-png search-codes crossings sim test check clean
 
-all: netlists logic
+all: netlists logic layout
 
 # packages from the distribution, installed when missing
 PACKAGES := tcl patch
@@ -31,7 +31,7 @@ setup:
 
 # tools
 tools: setup
-	@for tool in xschem ngspice yosys tclsh signoff; do \
+	@for tool in xschem ngspice yosys tclsh magic signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "missing kit: $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
@@ -64,15 +64,48 @@ $(BUILD)/logic/flutail_ctrl.v: rtl/flutail_ctrl.sv scripts/synth.tcl
 $(BUILD)/logic/flutail_ctrl.spice: $(BUILD)/logic/flutail_ctrl.v scripts/logic_spice.tcl
 	tclsh scripts/logic_spice.tcl $< $@
 
+# drawn core; Magic runs in build/layout so that nothing lands in the tree
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(BUILD)/layout/flutail_core.gds
+
+$(BUILD)/layout/flutail_core.gds: layout/flutail_core.tcl
+	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
+	@test -f $(MAGICRC) || { echo "missing file: $(MAGICRC)" >&2; exit 1; }
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flutail_core.tcl >magic.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@ (see $(BUILD)/layout/magic.log)" >&2; exit 1; }
+
+layout-png: $(BUILD)/layout/flutail_core.gds
+	@test -n "$(PYTHON_EXE)" || { echo "missing variable: PYTHON_EXE (a Python with the klayout module)" >&2; exit 1; }
+	$(PYTHON_EXE) doc/plot_layout.py $< doc/flutail_core.png
+
+# runs too long for ci, recorded in doc/
+search-codes: netlists logic layout
+	@mkdir -p $(BUILD)/search_codes
+	-signoff sim $(CONFIG) func --corner tt --samples 3 --out $(BUILD)/search_codes/func
+	-signoff sim $(CONFIG) cal --corner tt --samples 3 --out $(BUILD)/search_codes/cal
+	{ echo "# written by make search-codes (scripts/search_codes.tcl) on $$(date -u +%F)"; \
+	  tclsh scripts/search_codes.tcl $(BUILD)/search_codes/func/spec/func $(BUILD)/search_codes/cal/spec/cal; } >doc/search_codes.txt
+	cat doc/search_codes.txt
+
+# corners that the specification leaves out, run outside ci (doc/crossings.rst)
+CROSSINGS := ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
+
+crossings: netlists
+	signoff sim signoff/crossings/flutail_crossings.toml loop startup trim delay cal cmshift \
+	    --corner $(CROSSINGS) --samples 0 -j 3 --out $(BUILD)/crossings
+
 # main job: the function bench at the typical corner
-sim: netlists logic
+sim: netlists logic layout
 	signoff sim $(CONFIG) func --corner tt
 
 test: tools
 	tclsh tests/all.tcl
 
-check: netlists logic
+check: netlists logic layout
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf $(BUILD)/xschem $(BUILD)/logic
+	rm -rf $(BUILD)/xschem $(BUILD)/logic $(BUILD)/layout

@@ -14,14 +14,14 @@ C {devices/ipin.sym} 0 -180 0 0 {name=p7 lab=y}
 C {devices/opin.sym} 0 -160 0 0 {name=p8 lab=ya}
 C {devices/ipin.sym} 0 -140 0 0 {name=p9 lab=vba}
 T {input pair} 200 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 -300 0 0 {name=M1 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.7p as=1.7p pd=10.68u ps=10.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -300 0 0 {name=M1 l=2u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.7p as=1.7p pd=11.36u ps=11.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {pair, 20 um2 for 0.9 mv sigma} 230 -250 0 0 0.2 0.2 {}
+T {pair, 20 um2 for 0.9 mv sigma, four fingers so that the dummies sit on cs} 230 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 270 -330 2 0 {name=l1 lab=d1}
 C {devices/lab_pin.sym} 230 -300 0 0 {name=l2 lab=inp_g}
 C {devices/lab_pin.sym} 270 -270 2 0 {name=l3 lab=cs}
 C {devices/lab_pin.sym} 270 -300 2 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 -150 0 0 {name=M2 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.7p as=1.7p pd=10.68u ps=10.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -150 0 0 {name=M2 l=2u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.7p as=1.7p pd=11.36u ps=11.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {pair} 230 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 270 -180 2 0 {name=l5 lab=d2}
@@ -44,16 +44,16 @@ C {devices/lab_pin.sym} 580 -150 0 0 {name=l14 lab=y}
 C {devices/lab_pin.sym} 620 -120 2 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 620 -150 2 0 {name=l16 lab=VSS}
 T {replica input} 900 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 -300 0 0 {name=M1Ra l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.85p as=0.85p pd=5.68u ps=5.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -300 0 0 {name=M1Ra l=2u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.425p as=0.425p pd=3.18u ps=3.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {replica input, quarter of a pair device} 930 -250 0 0 0.2 0.2 {}
+T {replica input, quarter of a pair device, two fingers around its twin} 930 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 970 -330 2 0 {name=l17 lab=x}
 C {devices/lab_pin.sym} 930 -300 0 0 {name=l18 lab=inp_g}
 C {devices/lab_pin.sym} 970 -270 2 0 {name=l19 lab=csr}
 C {devices/lab_pin.sym} 970 -300 2 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 -150 0 0 {name=M1Rb l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.85p as=0.85p pd=5.68u ps=5.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -150 0 0 {name=M1Rb l=2u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.425p as=0.425p pd=3.18u ps=3.18u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {replica input, quarter of a pair device} 930 -100 0 0 0.2 0.2 {}
+T {replica input, quarter of a pair device, two fingers around its twin} 930 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 970 -180 2 0 {name=l21 lab=x}
 C {devices/lab_pin.sym} 930 -150 0 0 {name=l22 lab=inn_g}
 C {devices/lab_pin.sym} 970 -120 2 0 {name=l23 lab=csr}
@@ -66,22 +66,3 @@ C {devices/lab_pin.sym} 1370 -330 2 0 {name=l25 lab=x}
 C {devices/lab_pin.sym} 1330 -300 0 0 {name=l26 lab=vba}
 C {devices/lab_pin.sym} 1370 -270 2 0 {name=l27 lab=ya}
 C {devices/lab_pin.sym} 1370 -300 2 0 {name=l28 lab=x}
-T {wire loads} 200 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 250 80 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 250 50 0 0 {name=l29 lab=cs}
-C {devices/lab_pin.sym} 250 110 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 80 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 400 50 0 0 {name=l31 lab=csr}
-C {devices/lab_pin.sym} 400 110 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 550 80 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 550 50 0 0 {name=l33 lab=x}
-C {devices/lab_pin.sym} 550 110 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 80 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 700 50 0 0 {name=l35 lab=y}
-C {devices/lab_pin.sym} 700 110 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 850 80 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 850 50 0 0 {name=l37 lab=d1}
-C {devices/lab_pin.sym} 850 110 0 0 {name=l38 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 80 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 50 0 0 {name=l39 lab=d2}
-C {devices/lab_pin.sym} 1000 110 0 0 {name=l40 lab=VSS}
