@@ -8,21 +8,23 @@ flutail power-down bench
 VDD VDD 0 {vdd}
 VIO vio 0 {vdd}
 
-* clock runs throughout; EN low from 6.3 us to 8.02 us and after 14.0 us
+* clock runs throughout
+* EN falls first 370 ns after RDY, then in the second trial of the next
+* enable (code 32), where cmp is high at ff_hot without mismatch
 Vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-Ven en_src 0 pwl(0 0 320n 0 321n {vdd} 6.3u {vdd} 6.301u 0 8.02u 0 8.021u {vdd} 14.0u {vdd} 14.001u 0)
+Ven en_src 0 pwl(0 0 320n 0 321n {vdd} 6.02u {vdd} 6.021u 0 7.42u 0 7.421u {vdd} 9.52u {vdd} 9.521u 0)
 xclk_buffer CLK clk_src vio 0 sg13g2_buf_2
 xen_buffer EN en_src vio 0 sg13g2_buf_2
 
 * bias current off only while EN is low, calibration reference always on
-Ibias 0 IBIAS pwl(0 1u 6.35u 1u 6.36u 0 7.9u 0 7.91u 1u 14.05u 1u 14.06u 0)
+Ibias 0 IBIAS pwl(0 1u 6.07u 1u 6.08u 0 7.3u 0 7.31u 1u 9.57u 1u 9.58u 0)
 Vcm vcm_src 0 0.8
 Rcm vcm_src VCM 1k
 
-* input +3 mV through the first hand-over and +20 mV from 5.8 us, after RDY;
-* -3 mV through the second hand-over and -20 mV from 13.5 us, after RDY
-Vp inp_src 0 pwl(0 0.8015 5.8u 0.8015 5.801u 0.81 7.9u 0.81 7.901u 0.7985 13.5u 0.7985 13.501u 0.79)
-Vn inn_src 0 pwl(0 0.7985 5.8u 0.7985 5.801u 0.79 7.9u 0.79 7.901u 0.8015 13.5u 0.8015 13.501u 0.81)
+* input -3 mV through the hand-over, -20 mV from 150 ns after RDY
+* A hand-over with 20 mV stopped the solver, so the large input waits for RDY.
+Vp inp_src 0 pwl(0 0.7985 5.8u 0.7985 5.801u 0.79)
+Vn inn_src 0 pwl(0 0.8015 5.8u 0.8015 5.801u 0.81)
 Rp inp_src INP 10k
 Rn inn_src INN 10k
 
@@ -34,18 +36,31 @@ Cout OUT 0 20f
 
 .options method=gear reltol=1e-4 klu
 .control
-save v(EN) v(OUT) v(RDY) i(VDD)
-tran 1n 15.5u 0 200p
+save v(VDD) v(EN) v(OUT) v(RDY) v(xdut.cmp) v(xdut.cal) i(VDD) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(TRIM5) v(TRIM6)
+tran 1n 10.72u 0 200p
 let idd = -i(vdd)
-meas tran out_high find v(out) at=6.25u
-meas tran out_low find v(out) at=13.95u
-meas tran ipd_from_high avg idd from=7.3u to=7.8u
-meas tran ipd_from_low avg idd from=15.0u to=15.5u
-let ipd_high_na = ipd_from_high * 1e9
-let ipd_low_na = ipd_from_low * 1e9
-let ipd_na = max(ipd_high_na, ipd_low_na)
-let out_high_v = out_high
-let out_low_v = out_low
-print out_high_v out_low_v ipd_high_na ipd_low_na ipd_na
+let code = v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4) + 32*v(trim5) + 64*v(trim6)
+
+* state just before each entry
+meas tran supply find v(vdd) at=6.0u
+meas tran out_first find v(out) at=6.0u
+meas tran rdy_first find v(rdy) at=6.0u
+meas tran cmp_second find v(xdut.cmp) at=9.5u
+meas tran cal_second find v(xdut.cal) at=9.5u
+meas tran code_second find code at=9.5u
+
+* current 0.8 us to 1.2 us after each entry
+meas tran ipd_first avg idd from=6.82u to=7.22u
+meas tran ipd_second avg idd from=10.32u to=10.72u
+
+let out_first_v = out_first
+let rdy_first_v = rdy_first
+let cmp_second_v = cmp_second
+let cal_second_v = cal_second
+let trial_code = floor(code_second / supply + 0.5)
+let ipd_first_na = ipd_first * 1e9
+let ipd_second_na = ipd_second * 1e9
+let ipd_na = max(ipd_first_na, ipd_second_na)
+print out_first_v rdy_first_v cmp_second_v cal_second_v trial_code ipd_first_na ipd_second_na ipd_na
 .endc
 .end

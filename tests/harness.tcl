@@ -3,6 +3,18 @@ set cases [file join $root tests cases]
 set failures 0
 cd $root
 
+# exit status and trimmed output of a tcl script
+proc outcome {script args} {
+    set chan [open |[list [info nameofexecutable] $script {*}$args 2>@1] r]
+    set output [read $chan]
+    set status 0
+    if {[catch {close $chan} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
+    }
+    return [list $status [string trim $output]]
+}
+
 # settings maps a variable to its value, or to {} to leave it unset
 proc run {routine dir arguments {settings {}}} {
     set saved {}
@@ -17,14 +29,7 @@ proc run {routine dir arguments {settings {}}} {
             set ::env($name) $value
         }
     }
-    set command [list [info nameofexecutable] [file join benches $routine.tcl] {*}$arguments]
-    set chan [open |[list {*}$command 2>@1] r]
-    set output [read $chan]
-    set status 0
-    if {[catch {close $chan} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
-    }
+    lassign [outcome [file join benches $routine.tcl] {*}$arguments] status output
     dict for {name value} $settings {
         if {[dict exists $saved $name]} {
             set ::env($name) [dict get $saved $name]
@@ -32,7 +37,7 @@ proc run {routine dir arguments {settings {}}} {
             unset -nocomplain ::env($name)
         }
     }
-    return [list $status [string trim $output]]
+    return [list $status $output]
 }
 
 proc report {name problem} {

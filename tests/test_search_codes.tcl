@@ -1,13 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 proc codes {args} {
-    set chan [open |[list [info nameofexecutable] scripts/search_codes.tcl {*}$args 2>@1] r]
-    set output [read $chan]
-    set status 0
-    if {[catch {close $chan}]} {
-        set status 1
-    }
-    return [list $status [string trim $output]]
+    return [outcome scripts/search_codes.tcl {*}$args]
 }
 
 set here [file join $cases search_codes]
