@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LOGIC := $(BUILD)/logic/flutail_ctrl.v $(BUILD)/logic/flutail_ctrl.spice
 CONFIG := signoff/flutail.toml
 
-.PHONY: all setup tools netlists logic layout layout-png search-codes crossings sim test check clean
+.PHONY: all setup tools netlists logic layout rules layout-png search-codes crossings sim test check clean
 
 all: netlists logic layout
 
@@ -76,6 +76,10 @@ $(BUILD)/layout/flutail_core.gds: layout/flutail_core.tcl
 	rm -f $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flutail_core.tcl >magic.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see $(BUILD)/layout/magic.log)" >&2; exit 1; }
+
+# the project's own layout rules: LU.b, wide-metal spacing, pair centroid
+rules: $(BUILD)/layout/flutail_core.gds
+	tclsh scripts/layout_rules.tcl $<
 
 layout-png: $(BUILD)/layout/flutail_core.gds
 	@test -n "$(PYTHON_EXE)" || { echo "missing variable: PYTHON_EXE (a Python with the klayout module)" >&2; exit 1; }

@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure found in simulation during the first cut, with its
-cause and the change that removed it. Figures name the deck that made them and
-are from the schematic.
+Each entry is a failure found in simulation or in the layout checks, with its
+cause and the change that removed it. Figures name the deck that made them,
+and are from the schematic unless they say the extracted core.
 
 Trim cells in triode on d2
 --------------------------
@@ -157,6 +157,47 @@ then runs through at ff_hot (1629 s of CPU, run by hand on the deck that
 ``signoff sim`` wrote, and the same figure in CI). No bench now simulates a
 hand-over with a 20 mV input; func hands over at -3 mV.
 
+Five more runs of the function deck at tt without the step limit, with
+KLU, run by hand with ngspice on the deck and models that ``signoff sim``
+wrote, looked for the cause once more:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+     - CPU time
+   * - as it stands, to 2.5 us
+     - stops at 1.6504 us, 0.39 ns into a rising CLK edge, after 886 of
+       4415 time points were rejected
+     - 106.9 s
+   * - every node saved
+     - no node is out of range at the last accepted point, but floating
+       nodes in the logic's stacks are kicked by the clock edges to -0.42 V
+       and 1.42 V
+     - 125 s
+   * - trtol 1000
+     - stops earlier, at 0.7007 us, after 16 rejections
+     - 26.8 s
+   * - header replaced by a 0 V source
+     - the operating point at time zero fails, so the run says nothing
+     - 52 s
+   * - step limit of 200 ps, to 1.6503 us
+     - runs through
+     - 180.5 s
+
+A single kit nMOS swept through a drain-source voltage of zero draws a
+smooth current, so the model's source and drain swap is not the cause. The
+node that ngspice names is the first in netlist order that fails its test,
+which is why the bench's CLK buffer is named every time. A looser truncation
+error removed nearly every rejection and brought the stop earlier, so the
+stop is a Newton failure at a time point, not a cascade of rejected steps.
+One explanation, not tested here, is that the compiled PSP models start a
+retried time point from the last failed iterate rather than from a
+prediction, so that one divergent attempt spoils every retry. The step limit
+stays, and costs 1.7 times the CPU of the logic decks (180.5 s against
+106.9 s to the same time).
+
 Power-down current through the first stage
 ------------------------------------------
 
@@ -267,3 +308,56 @@ ff_hot the pins' leakage drops 2 uV across the 10 kOhm input resistors, so
 the window opened with a step down. The deck now holds the input outside
 each window at the lowest input of the run, and all 24 samples give a
 figure.
+
+Dummies kept by LVS
+-------------------
+
+The first drawing of flutail_core tied the dummy gates to VSS and shared
+their diffusion with d1, d2 and csr. LVS drops only a device whose gate,
+drain and source are one net, so it found 9 nMOS against 6 (``signoff run
+signoff/core.toml --only drc,lvs``). Each dummy's gate is now joined to its
+outer diffusion, which puts the whole device on one net.
+
+Dummies on the first-stage outputs
+----------------------------------
+
+With two fingers for each pair device, every row of the cross-coupled quad
+ended on a drain, so two dummies loaded each of d1 and d2. The extracted d1
+carried about 11 um2 of junction and 7.3 fF of wiring, and the delay rose to
+29.06 ns at tt and 31.49 ns at ff_hot, against 25.7 ns and 27.7 ns on the
+schematic. M1 and M2 are now four fingers of 2.5 um each, in rows A A B B and
+B B A A that start and end on cs, where the dummies sit. d1 keeps 1.9 um2 and
+2.8 fF, and the delay is 25.63 ns at tt, 24.29 ns at ss_cold and 27.42 ns at
+ff_hot (benches/delay.cir on the extracted core).
+
+Replica fingers moved the pair's centroid
+-----------------------------------------
+
+The layout rule script counts every gate finger that reaches inp_g or inn_g,
+so the single-finger M1Ra and M1Rb, side by side, put the two centroids
+0.476 um apart. Each is now two fingers of 1.25 um placed A B B A, and the
+offset is 0.
+
+Common-gate pMOS in the generator's guard ring
+----------------------------------------------
+
+MA drawn as 2u/1u with the generator's guard ring failed pSD.i and M1.a in
+the kit's DRC deck. It is now drawn without the ring, in an n-well of its own
+with a 1 um n-tap joined to its source (x).
+
+Power-down bench shortened
+--------------------------
+
+The pd deck calibrated twice and ran 15.5 us, 1629 s of CPU at ff_hot. It
+now enters power-down 370 ns after RDY with the input at -20 mV (d2 and OUT
+low; the hand-over runs at -3 mV and the input moves 150 ns after RDY), and a
+second time in the second trial (code 32) of the next enable, where cmp is
+high at ff_hot without mismatch, which also covers EN falling in the middle of
+a calibration. It ends at 10.72 us. ``signoff sim signoff/flutail.toml pd
+--corner ff_hot`` read 389.6 nA and 394.3 nA for the two entries with the
+extracted core (1251 s of CPU), and 400.3 nA and 404.9 nA with the core's
+schematic. After the first entry the current still rises by about 0.6 nA in
+every 100 ns at the end of its window, while a deck held in power-down from
+time zero settles at 396.8 nA (schematic core), so the state that the
+calibration leaves decays slowly. The worst entry is the figure.
+

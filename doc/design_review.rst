@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed by reading, before any circuit was drawn, and again
-after the first blocks were simulated. Each finding below is a case that
-breaks the plan as it stood, with its severity, what changed, and the bench or
-test that now covers it. Findings 12 and 13 come from the second reading.
+after the first blocks were simulated, and its second edition (the drawn core,
+the model, the logic's bench and flow, the CI time) once more. Each finding
+below is a case that breaks the plan as it stood, with its severity, what
+changed, and the bench or test that now covers it. Findings 12 to 16 come from
+the reading of the second edition, and 17 and 18 from the second reading of
+the first.
 Where the part that covers a finding is not built yet, the finding is listed
 in signoff/pending.
 
@@ -100,6 +103,48 @@ in signoff/pending.
        own configuration of kind analog.
      - not built yet, listed as the drawn core in signoff/pending
    * - 12
+     - A stage-2 sink drawn at a quarter width, the planned fault of the
+       model, adds only about 12 ns at ff_hot, so the model's delay stays
+       near 40 ns and no row fails.
+     - blocks the faults check
+     - The model's fault is weak_iref instead: Iref in flutail_loop at a
+       quarter width, which cuts the tail about five times.
+     - the model bench, which is not built yet (listed in signoff/pending)
+   * - 13
+     - A first stage modelled as gm into a capacitance with only a current
+       limit integrates through the whole hold before a step, so the model
+       reads 300 to 600 ns of delay against 27.7 ns.
+     - blocks model_delay
+     - The model carries the first stage's output conductance and the
+       levels of d2 at plus and minus 20 mV, from the same block decks.
+     - the model bench, which is not built yet (listed in signoff/pending)
+   * - 14
+     - The trim step changes by 0.496 between ss_cold and ff_hot, where
+       the pair's gm/I accounts for 0.65. The DAC carries 0.147, 0.168 and
+       0.191 of the tail current at ss_cold, tt and ff_hot, so trim_range
+       keeps 4 % of margin and trim_step 3 %.
+     - costs margin, can block trim_range or trim_step at a crossing
+     - TRIMFIX
+     - trim bench at every corner, crossings (doc/crossings.rst)
+   * - 15
+     - With the trim steering swapped, the routine that reads the trim
+       bench takes the direction from the data, so trim_range and trim_step
+       still pass, and on the cal bench a runaway search either stops the
+       trip routine or reads the window's edges as crossings.
+     - blocks the faults check
+     - The trim routine prints the signed slope, trip point at code 127 less
+       that at code 0, and the row trim_slope holds it above zero. The trip
+       routine reads an output that stays on one side of the window as a
+       trip point 1 V out on that side.
+     - trim bench (row trim_slope, fault trim_polarity); tests/test_trip.tcl
+       and tests/test_trimfit.tcl
+   * - 16
+     - A power-down bench whose second entry falls mid-search, where eq
+       balances d1 and d2, no longer enters power-down with d2 held low.
+     - minor
+     - PDFIX
+     - pd bench
+   * - 17
      - Trim cells steered to d2 fall into triode when d2 rises near VDD
        (input held 20 mV, code 64, ff_hot), and their channel charge on the
        15 pF line adds 40 to 70 ns to the delay.
@@ -108,7 +153,7 @@ in signoff/pending.
        saturation for any d2 above the common source (design notes, trim
        cells in triode).
      - delay bench at codes 0, 64 and 127
-   * - 13
+   * - 18
      - IBIAS and VCM switched on with EN. The fixed 12-cycle wait ends
        before the bias has settled, the search runs with no tail current,
        and RDY rises over a wrong code.
