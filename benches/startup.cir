@@ -52,6 +52,7 @@ let tail = i(vtail)
 let dac = i(vtrim)
 meas tran tail_final avg tail from=4.8u to=5u
 meas tran dac_final avg dac from=4.8u to=5u
+meas tran supply_final avg i(vdd) from=4.8u to=5u
 meas tran tail_ramp_max max tail from=0 to=2.9u
 meas tran en_time when v(en)={vdd/2} rise=1
 let tail_error = abs(tail / tail_final - 1)
@@ -62,6 +63,7 @@ let settle_us = (max(tail_settled, dac_settled) - en_time) * 1e6
 let tail_ua = tail_final * 1e6
 let dac_ua = dac_final * 1e6
 let ramp_tail_ua = tail_ramp_max * 1e6
-print tail_ua dac_ua ramp_tail_ua settle_us
+let analog_ua = -supply_final * 1e6
+print tail_ua dac_ua ramp_tail_ua analog_ua settle_us
 .endc
 .end

@@ -1,5 +1,4 @@
 flutail trim bench
-.include $ROOT/spice/flutail_analog.spice
 
 * supplies; the bench buffers and the output load have their own
 VDD VDD 0 {vdd}
@@ -43,8 +42,22 @@ Bn inn_src 0 v = {vcm} - 0.5 * v(vdiff)
 Rp inp_src INP 10k
 Rn inn_src INN 10k
 
-xdut VDD 0 IBIAS EN VCM INP INN cal eq trim0 trim1 trim2 trim3 trim4 trim5 trim6 rdy cmp OUT flutail_analog
+* the analog blocks as in flutail_analog, with the core's and the DAC's
+* ground returns brought out to measure the tail and trim currents
+xswitch VDD 0 EN cal INP INN VCM inp_g inn_g flutail_cal_switch
+xbias VDD 0 IBIAS EN vbd vba vbt vcas pd flutail_bias
+xcore core_ground inp_g inn_g d1 d2 x y y vba flutail_core
+xloop VDD 0 vbd IBIAS pd x y flutail_loop
+xload VDD 0 EN eq d1 d2 flutail_load
+xtrim VDD trim_ground vbt vcas pd d1 d2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 flutail_trim
+xstage2 VDD 0 pd IBIAS d2 s2 flutail_stage2
+xrestore VDD 0 s2 rdy cmp OUT flutail_restore
 xout_load out_load OUT vio 0 sg13g2_inv_1
+Vtail core_ground 0 0
+Vtrim trim_ground 0 0
+
+* test current into d2 for the first stage's transconductance
+Itest 0 d2 dc 0 ac 0
 
 .control
 op
@@ -88,8 +101,41 @@ while code < 128
   meas dc fine find v(vdiff) when v(out)={vdd/2} cross=1
   let trip_mv = fine * 1000
   echo "$&code $&trip_mv" >> trim.txt
+  if code = 64
+    set trip64 = $&fine
+  end
   destroy all
   let code = code + 1
 end
+
+* currents and transconductance at the trip point of code 64
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+alter vt4 dc = 0
+alter vt5 dc = 0
+alter vt6 dc = $supply
+alter vdiff dc = $trip64
+op
+let tail_ua = i(vtail) * 1e6
+let dac_ua = i(vtrim) * 1e6
+let iu_na = dac_ua * 1000 / 127
+print tail_ua dac_ua iu_na
+set unit_na = $&iu_na
+
+* the same rise of d2 from the input and from a current into d2 gives
+* the transconductance that turns a unit into an input step
+alter vdiff ac = 1
+ac lin 1 10 10
+let input_gain = real(v(d2))
+set input_gain = $&input_gain
+destroy all
+alter vdiff ac = 0
+alter itest ac = 1
+ac lin 1 10 10
+let gm_us = $input_gain / real(v(d2)) * 1e6
+let step_model_mv = 2 * $unit_na / gm_us
+print gm_us step_model_mv
 .endc
 .end

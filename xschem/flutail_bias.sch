@@ -81,16 +81,16 @@ C {devices/lab_pin.sym} 1280 -300 0 0 {name=l38 lab=vba}
 C {devices/lab_pin.sym} 1320 -270 2 0 {name=l39 lab=vba}
 C {devices/lab_pin.sym} 1320 -300 2 0 {name=l40 lab=VDD}
 T {dac reference} 1600 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -300 0 0 {name=Mft l=2u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.02p as=1.02p pd=8.04u ps=8.04u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -300 0 0 {name=Mft l=2u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.04p as=2.04p pd=16.08u ps=16.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {3 ua, dac reference} 1630 -250 0 0 0.2 0.2 {}
+T {6 ua, dac reference, sized to charge vbt at start} 1630 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1670 -330 2 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1630 -300 0 0 {name=l42 lab=vbd}
 C {devices/lab_pin.sym} 1670 -270 2 0 {name=l43 lab=vbt}
 C {devices/lab_pin.sym} 1670 -300 2 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -150 0 0 {name=Mtd l=2u w=46.5u ng=93 m=1 model=sg13_lv_nmos spiceprefix=X ad=7.99p as=7.99p pd=78.96u ps=78.96u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -150 0 0 {name=Mtd l=9.6u w=465.6u ng=194 m=1 model=sg13_lv_nmos spiceprefix=X ad=79.15p as=79.15p pd=531.6u ps=531.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {dac diode, 93 units of 0.5u} 1630 -100 0 0 0.2 0.2 {}
+T {dac diode, 194 dac units, each unit 1/194 of the reference} 1630 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1670 -180 2 0 {name=l45 lab=vbt}
 C {devices/lab_pin.sym} 1630 -150 0 0 {name=l46 lab=vbt}
 C {devices/lab_pin.sym} 1670 -120 2 0 {name=l47 lab=VSS}
@@ -105,18 +105,25 @@ C {devices/lab_pin.sym} 1670 0 2 0 {name=l52 lab=VSS}
 T {cascode bias} 1950 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=Mfc l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {1 ua} 1980 -250 0 0 0.2 0.2 {}
+T {a sixth of the dac reference} 1980 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 -330 2 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1980 -300 0 0 {name=l54 lab=vbd}
 C {devices/lab_pin.sym} 2020 -270 2 0 {name=l55 lab=vcas}
 C {devices/lab_pin.sym} 2020 -300 2 0 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=Mcc l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=Mcc l=0.3u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=2.72p as=2.72p pd=26.88u ps=26.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {cascode bias near 0.5 v} 1980 -100 0 0 0.2 0.2 {}
+T {32 dac cascodes, vcas = vbr + vgs} 1980 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 -180 2 0 {name=l57 lab=vcas}
 C {devices/lab_pin.sym} 1980 -150 0 0 {name=l58 lab=vcas}
-C {devices/lab_pin.sym} 2020 -120 2 0 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 2020 -120 2 0 {name=l59 lab=vbr}
 C {devices/lab_pin.sym} 2020 -150 2 0 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -150 0 0 {name=Mcr l=9.6u w=76.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=13.06p as=13.06p pd=87.68u ps=87.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {32 dac units at their density, vbr = vbt} 2280 -100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2320 -180 2 0 {name=l73 lab=vbr}
+C {devices/lab_pin.sym} 2280 -150 0 0 {name=l74 lab=vbr}
+C {devices/lab_pin.sym} 2320 -120 2 0 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 2320 -150 2 0 {name=l76 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=Mcc2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {clamp} 1980 50 0 0 0.2 0.2 {}
