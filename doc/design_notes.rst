@@ -361,3 +361,38 @@ every 100 ns at the end of its window, while a deck held in power-down from
 time zero settles at 396.8 nA (schematic core), so the state that the
 calibration leaves decays slowly. The worst entry is the figure.
 
+Unit current did not follow the tail
+------------------------------------
+
+With a fixed 1 uA IBIAS the DAC carried 0.147, 0.168 and 0.191 of the tail
+current at ss_cold, tt and ff_hot, so trim_range kept 4 % of margin at
+ss_cold and trim_step 3 % at ff_hot. An operating point at code 64 showed
+each unit carrying 0.85, 1.00 and 1.15 of the DAC diode's current for one
+unit. vcas came from a fixed diode, so the units' drains sat at 0.128, 0.204
+and 0.276 V while the diode's drain (vbt) sat at 0.306, 0.205 and 0.110 V,
+and a unit in weak inversion follows its drain voltage. Iref and the DAC
+reference, both mirrored from vbd, kept their ratio within 1.5 %, and the
+subtraction of Is moved the tail's share by 2 %, so neither was the cause.
+
+vcas now comes from 32 DAC cascodes stacked on 32 DAC units (node vbr) in
+flutail_bias, fed with a sixth of the DAC reference, so the units' drains sit
+at vbt at every corner. A unit then carries 0.99, 1.01 and 1.035 of its share
+of the diode current, the rest at ff_hot being the drain-induced barrier
+lowering of the 0.3 um cascodes. The DAC carries 0.165, 0.163 and 0.168 of the
+tail, and the step changes by 0.67 between ss_cold and ff_hot, which is the
+pair's own gm/I. The trim bench prints the tail and DAC currents, the unit
+current and the first stage's transconductance at the trip point of code 64.
+Range is 23.70 mV at ss_cold and the largest step 0.60 mV at ff_hot
+(benches/trim.cir, extracted core).
+
+Unit mismatch
+-------------
+
+The 1 um2 units mismatched by about 11 %, and the largest step of the trim
+bench with mismatch reached 1.04 mV at tt. Units of 2.4u/9.6u (23 um2) give
+0.50 to 0.70 mV over the 8 samples (``signoff sim signoff/flutail.toml trim
+--corner tt --samples 8``). A first try at 16 um2 gave 0.50 to 0.74 mV. The
+larger gate line slowed the start-up: with the old diode of 93 units, 16 um2
+units already took 0.75 us at ss_cold. The diode is now 194 units on a 6 uA
+reference, and the start-up bench reads 0.73 us at ss_cold with 23 um2 units.
+

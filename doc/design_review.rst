@@ -101,7 +101,8 @@ in signoff/pending.
      - blocks cm_shift and delay at release
      - The drawn core gets its layout key in signoff/flutail.toml and its
        own configuration of kind analog.
-     - not built yet, listed as the drawn core in signoff/pending
+     - signoff/core.toml (DRC, LVS and the loop on the extracted core);
+       every bench of signoff/flutail.toml that holds the core
    * - 12
      - A stage-2 sink drawn at a quarter width, the planned fault of the
        model, adds only about 12 ns at ff_hot, so the model's delay stays
@@ -124,7 +125,10 @@ in signoff/pending.
        0.191 of the tail current at ss_cold, tt and ff_hot, so trim_range
        keeps 4 % of margin and trim_step 3 %.
      - costs margin, can block trim_range or trim_step at a crossing
-     - TRIMFIX
+     - The DAC cascodes are biased from a stack of DAC cells, so every unit
+       copies its diode at every corner and the DAC carries 0.165 to 0.168
+       of the tail. trim_range and trim_step keep 18 % and 14 % of margin
+       (design notes, unit current did not follow the tail).
      - trim bench at every corner, crossings (doc/crossings.rst)
    * - 15
      - With the trim steering swapped, the routine that reads the trim
@@ -142,7 +146,10 @@ in signoff/pending.
      - A power-down bench whose second entry falls mid-search, where eq
        balances d1 and d2, no longer enters power-down with d2 held low.
      - minor
-     - PDFIX
+     - The pd bench enters power-down first after calibration with the
+       input at -20 mV (d2 and OUT low), then in the second trial of the
+       next enable, where cmp is high, which also covers EN falling during
+       a calibration.
      - pd bench
    * - 17
      - Trim cells steered to d2 fall into triode when d2 rises near VDD
