@@ -10,7 +10,9 @@ loads with the inputs shorted to the calibration common mode (VCM), and OUT
 follows the comparator once RDY rises.
 
 It runs from 1.08 V to 1.32 V and from -40 C to 85 C, with sg13_lv MOS, rppd
-resistors and cap_cmim only.
+resistors and cap_cmim only. The core (input pair with dummies in a
+cross-coupled quad, tail, replica and common-gate stage) is drawn, and the
+other blocks are schematics.
 
 ```
             VCM
@@ -28,43 +30,64 @@ resistors and cap_cmim only.
 
 ## Results
 
-Figures from the schematic (leaf cells netlisted by xschem, junction areas
-and estimated wire loads included); none comes from a layout or a model yet.
-They were made on 2026-12-25 from the circuit and decks of the commit that
-this file belongs to: cal, cmshift and delay by `signoff sim
-signoff/flutail.toml cal cmshift delay`; loop, startup and trim by `signoff
-sim signoff/flutail.toml loop startup trim`; func and pd by running, with
-ngspice, the decks that `signoff sim` wrote for each corner. The whole
-`signoff run` of commit 7a11cfe in CI (see simulation time) gave the same
-figures at every corner.
+The figures below come from the CI job (`.ci/run`) on a clean clone of commit
+e178593 on 2026-12-26, whose circuits and decks are those of this commit.
+flutail_core is simulated from its extracted layout (Magic, capacitance only)
+in every bench, and every other block from its schematic (leaf cells
+netlisted by xschem, with junction areas and estimated wire loads). No
+figure comes from a model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_typ, function (wrong decisions of 12) | 0 | 0 | 0 | 0 |
 | enable_to_ready | at most 8 us | 5.33 us | 5.33 us | 5.33 us |
-| active_current | at most 80 uA at tt | 53.6 uA | | |
-| offset_cal, offset_cal_stretch (8 samples) | at most 2 mV, 1 mV | 0.02 to 0.49 mV | 0.005 to 0.31 mV | 0.02 to 0.68 mV |
-| offset_pretrim (8 samples, reported) | none | 0.51 to 2.67 mV | | |
-| cm_shift | at most 2 mV | 0.009 mV | 0.083 mV | 0.016 mV |
-| trim_range | at least 20 mV | 30.58 mV | 20.86 mV | 42.1 mV |
-| trim_step | at most 0.7 mV | 0.50 mV | 0.34 mV | 0.68 mV |
-| delay (worst of 0.65, 0.8 and 0.9 V, codes 0, 64, 127) | at most 50 ns | 25.7 ns | 23.7 ns | 27.7 ns |
-| powerdown_current (worst of both entries) | at most 500 nA at ff_hot | | | 401.8 nA |
-| loop_stability (worst of 0.65, 0.8 and 0.9 V) | at least 45 deg | 65.1 deg | 67.9 deg | 60.9 deg |
-| startup | at most 1 us | 0.18 us | 0.27 us | 0.17 us |
+| active_current | at most 80 uA at tt | 57.1 uA | | |
+| offset_cal, offset_cal_stretch (8 samples) | at most 2 mV, 1 mV | 0.001 to 0.46 mV | 0.02 to 0.31 mV | 0.03 to 0.44 mV |
+| offset_pretrim (8 samples, reported) | none | 0.03 to 1.51 mV | | |
+| cm_shift | at most 2 mV | 0.011 mV | 0.046 mV | 0.010 mV |
+| trim_range | at least 20 mV | 29.8 mV | 23.7 mV | 37.1 mV |
+| trim_step | at most 0.7 mV | 0.48 mV | 0.40 mV | 0.60 mV |
+| delay (worst of 0.65, 0.8 and 0.9 V, codes 0, 64, 127) | at most 50 ns | 25.7 ns | 24.3 ns | 27.6 ns |
+| powerdown_current (worst of both entries) | at most 500 nA at ff_hot | | | 393.1 nA |
+| loop_stability (worst of 0.65, 0.8 and 0.9 V) | at least 45 deg | 63.2 deg | 66.4 deg | 59.1 deg |
+| startup | at most 1 us | 0.61 us | 0.73 us | 0.47 us |
 | model_delay | within 10 % | not built | not built | not built |
 | logic_bench, logic_reset | 0 | not built | | |
 | flow_setup, flow_hold, flow_route | slack 0 or more, 0 violations | not built | | |
 
-The cal and cmshift benches share one deck (benches/trip.cir), which plays
-the search of flutail_ctrl on flutail_analog
-(design notes, whole-circuit decks too slow for CI). The logic's own search
-runs on transistors in func, where it ends at code 63 at tt and ff_hot and 64
-at ss_cold; the played search ends at the same codes without mismatch.
+Rows of the project's own, from the same run:
 
-With mismatch (8 samples at tt) the largest trim step is 0.56 to 1.04 mV,
-against 0.5 mV without it. The row trim_step is judged without mismatch; the
-calibrated offsets above include the larger steps.
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| trim_slope (trip point at code 127 less that at code 0) | above 0 | 60.1 mV | 47.8 mV | 74.8 mV |
+| handover_function (wrong outputs after a hand-over with 250 mV, either sign) | 0 | 0 | 0 | 0 |
+| handover_delay (inputs 250 mV apart, 0.65 V and 0.9 V) | at most 50 ns | 7.4 ns | 7.0 ns | 8.1 ns |
+
+The drawn core passes its own configuration (signoff/core.toml) in the same
+run with SIGNOFF PASS: no error in the kit's DRC deck, an LVS match, an area
+of 808.5 um2, and a loop phase margin of at least 59.1 deg on the extracted
+core. The project's layout rules read 9.54 um for the farthest N+ area from
+a substrate tie (LU.b, at most 20 um), no wide-metal spacing violation, and
+no offset between the centroids of the pair's halves. The planted faults
+trim_polarity (trim steering swapped, trim_slope reads -60.1 mV) and
+pair_centroid (pair placed A A B B) are caught.
+
+![flutail_core](doc/flutail_core.png)
+
+The cal and cmshift benches share one deck (benches/trip.cir), which plays
+the search of flutail_ctrl on flutail_analog (benches/search.inc; design
+notes, whole-circuit decks too slow for CI). The logic's own search runs on
+transistors in func, where it ends at code 63 at tt and ff_hot and 64 at
+ss_cold, the codes that the played search reaches without mismatch. With
+three mismatch samples at tt the two searches end at the same codes (61, 61
+and 65, doc/search_codes.txt, by `make search-codes`).
+
+With mismatch (8 samples at tt) the largest trim step is 0.50 to 0.70 mV,
+against 0.48 mV without it. The row trim_step is judged without mismatch, and
+the calibrated offsets above include the larger steps. The crossings of
+process, supply, temperature and passives that the three corners leave out
+are in doc/crossings.rst (`make crossings`), where every row that their
+benches carry holds.
 
 ## Pins
 
@@ -115,19 +138,27 @@ logic's supply and clamps its rail to VSS.
 ## Use
 
 The project needs these tools on the path: ngspice 45, xschem, Yosys with
-read_slang, tclsh, patch, and `signoff`, the sign-off command, which judges
-every row of the specification. Only a run whose last line is SIGNOFF PASS is
-signed off. The IHP SG13G2 kit must be under `$PDK_ROOT` (default /opt/pdk).
-A missing tool, kit or file stops the build with a message that names it.
+read_slang, Magic, tclsh, patch, and `signoff`, the sign-off command, which
+judges every row of the specification. Only a run whose last line is SIGNOFF
+PASS is signed off. The IHP SG13G2 kit must be under `$PDK_ROOT` (default
+/opt/pdk). The picture of the layout needs a Python with the klayout module
+in `$PYTHON_EXE`. A missing tool, kit or file stops the build with a message
+that names it.
 
 | Command | Does |
 |---|---|
-| `make sim` | installs missing packages, builds the netlists and the logic, and runs the function bench at tt through `signoff sim` |
+| `make sim` | installs missing packages, builds the netlists, the logic and the core's layout, and runs the function bench at tt through `signoff sim` |
+| `make layout` | draws flutail_core with Magic into build/layout/flutail_core.gds |
+| `make rules` | measures LU.b, the wide-metal spacing and the pair's centroid on the core's GDS |
 | `make test` | installs missing packages and runs the project's own tests (tests/all.tcl) |
+| `make crossings` | runs the short benches at the crossings (doc/crossings.rst), outside CI |
+| `make search-codes` | runs the logic's search and the played one with three mismatch samples at tt and writes doc/search_codes.txt, outside CI |
+| `make layout-png` | draws doc/flutail_core.png from the core's GDS |
 
 `make check` runs `signoff run signoff/flutail.toml` whole, and `.ci/run` is
 the CI job: it builds everything from a clean tree, runs `signoff run` on each
-configuration in signoff/, runs `make test` and prints signoff/pending.
+configuration in signoff/ (flutail.toml for every row, core.toml for the
+drawn core), runs `make rules` and `make test`, and prints signoff/pending.
 
 ## Files
 
@@ -135,42 +166,35 @@ configuration in signoff/, runs `make test` and prints signoff/pending.
 |---|---|
 | xschem/ | leaf cells (flutail_trim.sch is written by flutail_trim.tcl) |
 | spice/ | flutail_analog, flutail_digital and flutail, hand-written |
+| layout/ | flutail_core drawn by a Tcl script for Magic |
 | rtl/ | flutail_ctrl in SystemVerilog |
-| scripts/ | synthesis (synth.tcl) and the writer of the logic's SPICE netlist (logic_spice.tcl) |
-| benches/ | ngspice decks and the routines that read their output |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the routines and the netlist writer, their cases, and the planted faults |
-| doc/ | design notes and the design review |
+| scripts/ | synthesis (synth.tcl), the writer of the logic's SPICE netlist (logic_spice.tcl), the layout rules (layout_rules.tcl) and the table of search codes (search_codes.tcl) |
+| benches/ | ngspice decks, the played search that the trip and hand-over decks include, and the routines that read the decks' output (table.tcl holds their shared reader) |
+| signoff/ | the configurations, the locked limits, the pending list, and the crossings in signoff/crossings/ |
+| tests/ | tests of the routines, the scripts and the netlist writer, their cases, and the planted faults |
+| doc/ | design notes, design review, crossings, the recorded search codes, the layout's picture and its script |
 
 ## Simulation time
 
-CPU time of one run of each bench on one thread, on 2026-12-25. loop,
-startup, delay, trim and cmshift were measured with `/usr/bin/time signoff
-sim signoff/flutail.toml BENCH --corner tt --samples 0` (cmshift stands for
-the deck that cal shares), and func by running the deck that `signoff sim`
-wrote with ngspice under `/usr/bin/time`. loop, startup, delay and trim were
-timed one by one with Sparse 1.3, as they run now.
+CPU time of one run of each bench on one thread at tt (pd at ff_hot), measured
+on 2026-12-26 with `/usr/bin/time signoff sim signoff/flutail.toml BENCH
+--corner tt --samples 0` on the extracted core, while other simulations ran
+on the same machine, so the figures may read up to about 10 % high.
 
-| Bench | Simulated | CPU time at tt |
+| Bench | Simulated | CPU time |
 |---|---|---|
-| loop | AC at three common modes | 2.7 s |
-| startup | 5 us, analog only | 8.8 s |
-| cal, cmshift (one deck) | 7 trials of 310 ns and 7.46 us, analog only | 21 s |
-| delay | 3 us at each common mode, analog only | 88 s |
-| trim | DC search over the codes, analog only | 117 s |
-| func | 8.4 us, logic on transistors, step at most 200 ps | 926 s (921 s at ss_cold, 933 s at ff_hot) |
-| pd | 15.5 us, logic on transistors, step at most 200 ps, at ff_hot | 1629 s at ff_hot |
+| loop | AC at three common modes | 4.1 s |
+| startup | 5 us, analog only | 11.8 s |
+| cal, cmshift (one deck) | 7 trials of 310 ns and 7.46 us, analog only | 27.6 s |
+| handover | 7 trials of 310 ns and twice 2 us, analog only | 20.5 s |
+| delay | 3 us at each common mode, analog only | 102.5 s |
+| trim | DC search over the codes, then the currents and gm at code 64, analog only | 131.4 s |
+| func | 8.4 us, logic on transistors, step at most 200 ps | 1024 s |
+| pd | 10.72 us, logic on transistors, step at most 200 ps, at ff_hot | 1251 s |
 
-cal and cmshift play the search of flutail_ctrl on flutail_analog (design
-notes, whole-circuit decks too slow for CI); func and pd simulate the logic
-on transistors and factor with KLU.
+A whole `signoff run signoff/flutail.toml` makes 60 runs, about 6900 s of CPU
+by the table above, and the fault trim_polarity adds three trim runs, about
+390 s. The logic decks keep their 200 ps step limit, which costs 1.7 times
+their CPU (design notes, whole-circuit runs stop at logic events).
 
-A whole `.ci/run` on a clean clone of commit 7a11cfe, with an empty HOME,
-took 2860 s of wall time on 8 cores on 2026-12-25. It ended SIGNOFF OPEN:
-12 of the 18 rows met, the six rows of the model, the logic bench and the
-flow not built and on the pending list, the fault trim_polarity caught
-(6 wrong decisions of 12), and 66 of the project's 66 tests passed. signoff
-starts the decks in the order of the rows, so pd starts about five minutes
-in, and the fault runs the function deck again after the rows. That is past
-the 30 minutes that CI aims at, and the item ci_time in signoff/pending
-holds it open.
+CITIME
