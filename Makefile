@@ -97,7 +97,7 @@ search-codes: netlists logic layout
 # corners that the specification leaves out, run outside ci (doc/crossings.rst)
 CROSSINGS := ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
 
-crossings: netlists
+crossings: netlists layout
 	signoff sim signoff/crossings/flutail_crossings.toml loop startup trim delay cal cmshift \
 	    --corner $(CROSSINGS) --samples 0 -j 3 --out $(BUILD)/crossings
 

@@ -85,9 +85,10 @@ in signoff/pending.
      - The cal and cmshift decks simulate flutail_analog and play the
        search of flutail_ctrl at its timing (design notes, whole-circuit
        decks too slow for CI). func and pd keep the logic on transistors and
-       factor with KLU, at about 925 s of CPU for func at each
-       corner, so CI still runs past 30 minutes and the finding is listed in
-       signoff/pending.
+       factor with KLU, pd enters power-down once after calibration and once
+       during the search (10.72 us), and the fault trim_polarity reruns the
+       trim bench instead of func. A whole CI run took 1363 s of wall time
+       and 7061 s of CPU on 8 cores.
      - README.md, simulation time
    * - 10
      - At ss_cold and 0.65 V the tail gate y needed more than its ceiling.
