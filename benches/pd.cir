@@ -21,8 +21,8 @@ Ibias 0 IBIAS pwl(0 1u 6.07u 1u 6.08u 0 7.3u 0 7.31u 1u 9.57u 1u 9.58u 0)
 Vcm vcm_src 0 0.8
 Rcm vcm_src VCM 1k
 
-* input -3 mV through the hand-over, -20 mV from 150 ns after RDY
-* A hand-over with 20 mV stopped the solver, so the large input waits for RDY.
+* input -3 mV through the hand-over and -20 mV from 150 ns after RDY; a
+* hand-over with 20 mV stopped the solver, so the large input waits for RDY
 Vp inp_src 0 pwl(0 0.7985 5.8u 0.7985 5.801u 0.79)
 Vn inn_src 0 pwl(0 0.8015 5.8u 0.8015 5.801u 0.81)
 Rp inp_src INP 10k

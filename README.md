@@ -170,7 +170,7 @@ drawn core), runs `make rules` and `make test`, and prints signoff/pending.
 | layout/ | flutail_core drawn by a Tcl script for Magic |
 | rtl/ | flutail_ctrl in SystemVerilog |
 | scripts/ | synthesis (synth.tcl), the writer of the logic's SPICE netlist (logic_spice.tcl), the layout rules (layout_rules.tcl) and the table of search codes (search_codes.tcl) |
-| benches/ | ngspice decks, the played search that the trip and hand-over decks include, and the routines that read the decks' output (table.tcl holds their shared reader) |
+| benches/ | ngspice decks, the played search that the trip and hand-over decks include, the split-ground blocks that the start-up and trim decks include, and the routines that read the decks' output (table.tcl holds their shared reader) |
 | signoff/ | the configurations, the locked limits, the pending list, and the crossings in signoff/crossings/ |
 | tests/ | tests of the routines, the scripts and the netlist writer, their cases, and the planted faults |
 | doc/ | design notes, design review, crossings, the recorded search codes, the layout's picture and its script |
