@@ -87,8 +87,8 @@ in signoff/pending.
        decks too slow for CI). func and pd keep the logic on transistors and
        factor with KLU, pd enters power-down once after calibration and once
        during the search (10.72 us), and the fault trim_polarity reruns the
-       trim bench instead of func. A whole CI run took 1363 s of wall time
-       and 7061 s of CPU on 8 cores.
+       trim bench instead of func. A whole CI run took 1447 s of wall time
+       and 7291 s of CPU on 8 cores.
      - README.md, simulation time
    * - 10
      - At ss_cold and 0.65 V the tail gate y needed more than its ceiling.

@@ -31,8 +31,8 @@ other blocks are schematics.
 ## Results
 
 The figures below come from the CI job (`.ci/run`) on clean clones of
-commits e178593 and 4d09a38 on 2026-12-26, which gave the same figures and
-whose circuits and decks are those of this commit.
+commits e178593, 4d09a38 and 3511a8b on 2026-12-26, which gave the same
+figures. The circuits and decks of 3511a8b are those of this commit.
 flutail_core is simulated from its extracted layout (Magic, capacitance only)
 in every bench, and every other block from its schematic (leaf cells
 netlisted by xschem, with junction areas and estimated wire loads). No
@@ -198,13 +198,12 @@ by the table above, and the fault trim_polarity adds three trim runs, about
 390 s. The logic decks keep their 200 ps step limit, which costs 1.7 times
 their CPU (design notes, whole-circuit runs stop at logic events).
 
-A whole `.ci/run` on a clean clone of commit 4d09a38, with an empty HOME, took
-1363 s of wall time and 7061 s of CPU (user and system, by `/usr/bin/time`)
-on 8 cores on 2026-12-26, within the 30 minutes and 2.5 CPU-hours that CI
+A whole `.ci/run` on a clean clone of commit 3511a8b, with an empty HOME, took
+1447 s of wall time and 7291 s of CPU (user and system, by `/usr/bin/time`)
+on 8 cores on 2026-12-26 (an earlier run of 4d09a38 took 1363 s and 7061 s), within the 30 minutes and 2.5 CPU-hours that CI
 aims at. It ended with exit status 0: SIGNOFF PASS for core.toml, SIGNOFF
 OPEN for flutail.toml with 15 of its 21 rows met and the six rows of the
 model, the logic bench and the flow not built and on the pending list, both
 planted faults caught, the layout rules clean, and 119 of the project's 119
-tests passed. Its figures equal those of the run of e178593 in the results
-above. pd at ff_hot is the longest run, and signoff starts it first. On a
+tests passed. Its figures equal those of the runs in the results above. pd at ff_hot is the longest run, and signoff starts it first. On a
 machine with 2 cores the same work would take about an hour, by the CPU time.
