@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 LOGIC := $(BUILD)/logic/flutail_ctrl.v $(BUILD)/logic/flutail_ctrl.spice
 CONFIG := signoff/flutail.toml
 
-.PHONY: all setup tools netlists logic layout rules layout-png search-codes crossings sim test check clean
+.PHONY: all setup tools netlists logic layout rules layout-png search-codes crossings flow datasheet-runs datasheet-plots sim test check clean
 
 all: netlists logic layout
 
@@ -31,9 +31,10 @@ setup:
 
 # tools
 tools: setup
-	@for tool in xschem ngspice yosys tclsh magic signoff; do \
+	@for tool in xschem ngspice yosys tclsh magic iverilog vvp openroad signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing flow: FLOW_HOME must name OpenROAD-flow-scripts' flow folder" >&2; exit 1; }
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "missing kit: $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
 	@test -f $(XSCHEMRC) || { echo "missing file: $(XSCHEMRC)" >&2; exit 1; }
 
@@ -94,12 +95,33 @@ search-codes: netlists logic layout
 	  tclsh scripts/search_codes.tcl $(BUILD)/search_codes/func/spec/func $(BUILD)/search_codes/cal/spec/cal; } >doc/search_codes.txt
 	cat doc/search_codes.txt
 
+# calibration on the model over a thousand offsets at each corner, outside ci (doc/records.rst)
+.PHONY: records
+records: netlists layout
+	@mkdir -p $(BUILD)/records
+	signoff sim $(CONFIG) trim --corner tt --samples 8 -j 3 --out $(BUILD)/records/trim
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/records/model
+	tclsh scripts/records.tcl $(BUILD)/records | tee $(BUILD)/records/summary.txt
+
 # corners that the specification leaves out, run outside ci (doc/crossings.rst)
 CROSSINGS := ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
 
 crossings: netlists layout
 	signoff sim signoff/crossings/flutail_crossings.toml loop startup trim delay cal cmshift \
 	    --corner $(CROSSINGS) --samples 0 -j 3 --out $(BUILD)/crossings
+
+# the kit's OpenROAD flow on flutail_ctrl, as the flow bench runs it
+flow: tools
+	tclsh scripts/flow.tcl $(BUILD)/flow
+
+# the datasheet's plots: runs that no row carries, then the plots from those,
+# from the last signoff run and from the records
+datasheet-runs: netlists layout
+	signoff sim signoff/datasheet/flutail_datasheet.toml tail_cm --corner ss_cold,ff_hot -j 2 --out $(BUILD)/datasheet
+
+datasheet-plots:
+	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot (Debian package gnuplot-nox)" >&2; exit 1; }
+	tclsh doc/plot_datasheet.tcl $(BUILD)/signoff/flutail/spec $(BUILD)/datasheet/spec $(BUILD)/records doc
 
 # main job: the function bench at the typical corner
 sim: netlists logic layout

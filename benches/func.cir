@@ -40,7 +40,7 @@ Cout OUT 0 20f
 
 .options method=gear reltol=1e-4 klu
 .control
-save v(VDD) v(EN) v(RDY) v(OUT) v(INP) v(INN) i(VDD) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(TRIM5) v(TRIM6)
+save v(VDD) v(EN) v(RDY) v(OUT) v(INP) v(INN) i(VDD) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(TRIM5) v(TRIM6) v(xdut.cmp)
 tran 1n 8.4u 0 200p
 let vdiff = v(inp) - v(inn)
 let idd = -i(vdd)
@@ -54,5 +54,7 @@ print iactive_ua trim_code
 set wr_singlescale
 set wr_vecnames
 wrdata func.txt v(en) v(rdy) v(out) vdiff
+let cmp = v(xdut.cmp)
+wrdata calibration.txt v(en) v(rdy) cmp code
 .endc
 .end

@@ -58,5 +58,8 @@ meas ac unity_hz when gain_db=0
 meas ac phase_unity find phase when gain_db=0
 let pm_deg = 180 + phase_unity
 print pm_deg
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt gain_db phase
 .endc
 .end

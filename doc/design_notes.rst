@@ -59,8 +59,7 @@ about 150 ns.
 The DAC gate line is 1.6 pF (127 units of 1 um2 and the diode), not the 15 pF
 of the plan, so the leg is not needed. The DAC diode runs at 3 uA all the time
 and the start-up bench measures tail and trim currents within 2 % 0.18 us after
-EN at tt. The logic still drives boost for its first 6 cycles; the analog does
-not use it.
+EN at tt. The logic's boost output, which nothing used, was removed later.
 
 Drain room at 0.9 V
 -------------------

@@ -4,7 +4,6 @@ module flutail_ctrl (
   input  logic       cmp,
   output logic       cal,
   output logic       eq,
-  output logic       boost,
   output logic [6:0] trim,
   output logic       rdy
 );
@@ -47,11 +46,9 @@ module flutail_ctrl (
     if (!rst_n) begin
       cal   <= 1'b1;
       eq    <= 1'b0;
-      boost <= 1'b1;
       rdy   <= 1'b0;
     end else begin
       eq <= slot_end && !slot[3];
-      if (slot == 4'd8 && phase == 3'd3) boost <= 1'b0;
       if (slot_end && slot == 4'd0) cal <= 1'b0;
       if (slot_end && slot == 4'd15) rdy <= 1'b1;
     end

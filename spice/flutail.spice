@@ -4,7 +4,6 @@
 
 xanalog VDD VSS IBIAS EN VCM INP INN cal eq TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RDY cmp OUT flutail_analog
 
-* the analog settles its gate lines without a boost leg, so boost ends here
-xdigital VDD VSS CLK EN cmp cal eq boost TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RDY flutail_digital
+xdigital VDD VSS CLK EN cmp cal eq TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RDY flutail_digital
 
 .ends

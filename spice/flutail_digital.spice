@@ -1,4 +1,4 @@
-.subckt flutail_digital VDD VSS CLK EN cmp cal eq boost trim0 trim1 trim2 trim3 trim4 trim5 trim6 rdy
+.subckt flutail_digital VDD VSS CLK EN cmp cal eq trim0 trim1 trim2 trim3 trim4 trim5 trim6 rdy
 
 * core supply switch
 xheader VDD VSS EN vddl flutail_power
@@ -17,7 +17,7 @@ xreset_first reset_first reset_first_bar gclk reset_high EN VDD VSS sg13g2_dfrbp
 xreset_second rst_n rst_n_bar gclk reset_first EN VDD VSS sg13g2_dfrbp_1
 
 * switched core
-xctrl gclk rst_n cmp_core cal_core eq_core boost_core trim0_core trim1_core trim2_core trim3_core trim4_core trim5_core trim6_core rdy_core vddl VSS flutail_ctrl
+xctrl gclk rst_n cmp_core cal_core eq_core trim0_core trim1_core trim2_core trim3_core trim4_core trim5_core trim6_core rdy_core vddl VSS flutail_ctrl
 
 * input isolation
 xcmp_isolate cmp_core cmp EN VDD VSS sg13g2_and2_1
@@ -25,7 +25,6 @@ xcmp_isolate cmp_core cmp EN VDD VSS sg13g2_and2_1
 * output isolation
 xcal_isolate cal cal_core EN VDD VSS sg13g2_and2_1
 xeq_isolate eq eq_core EN VDD VSS sg13g2_and2_1
-xboost_isolate boost boost_core EN VDD VSS sg13g2_and2_1
 xtrim0_isolate trim0 trim0_core EN VDD VSS sg13g2_and2_1
 xtrim1_isolate trim1 trim1_core EN VDD VSS sg13g2_and2_1
 xtrim2_isolate trim2 trim2_core EN VDD VSS sg13g2_and2_1

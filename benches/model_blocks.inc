@@ -1,0 +1,53 @@
+* the analog blocks of flutail_analog at trim code 64, with the bench around them
+
+* supplies; the first-stage load has its own, so that the pair's current can be read
+VDD VDD 0 {vdd}
+Vload vdd_load 0 {vdd}
+VIO vio 0 {vdd}
+
+* control inputs through kit buffers: enabled, ready, no calibration
+Ven en_src 0 {vdd}
+Vcal cal_src 0 0
+Veq eq_src 0 0
+Vrdy rdy_src 0 {vdd}
+xen_buffer EN en_src vio 0 sg13g2_buf_1
+xcal_buffer cal cal_src vio 0 sg13g2_buf_1
+xeq_buffer eq eq_src vio 0 sg13g2_buf_1
+xrdy_buffer rdy rdy_src vio 0 sg13g2_buf_1
+
+* trim code 64
+Vt0 t0_src 0 0
+Vt6 t6_src 0 {vdd}
+xt0_buffer trim0 t0_src vio 0 sg13g2_buf_1
+xt1_buffer trim1 t0_src vio 0 sg13g2_buf_1
+xt2_buffer trim2 t0_src vio 0 sg13g2_buf_1
+xt3_buffer trim3 t0_src vio 0 sg13g2_buf_1
+xt4_buffer trim4 t0_src vio 0 sg13g2_buf_1
+xt5_buffer trim5 t0_src vio 0 sg13g2_buf_1
+xt6_buffer trim6 t6_src vio 0 sg13g2_buf_1
+
+Ibias 0 IBIAS 1u
+Vcm vcm_src 0 0.8
+Rcm vcm_src VCM 1k
+
+* differential input about 0.8 V, set by each deck on node vdiff
+Bp inp_src 0 v = 0.8 + 0.5 * v(vdiff)
+Bn inn_src 0 v = 0.8 - 0.5 * v(vdiff)
+Rp inp_src INP 10k
+Rn inn_src INN 10k
+
+* the blocks as in flutail_analog, with the load's supply and the DAC's
+* ground return brought out
+xswitch VDD 0 EN cal INP INN VCM inp_g inn_g flutail_cal_switch
+xbias VDD 0 IBIAS EN vbd vba vbt vcas pd flutail_bias
+xcore 0 inp_g inn_g d1 d2 x y y vba flutail_core
+xloop VDD 0 vbd IBIAS pd x y flutail_loop
+xload vdd_load 0 EN eq d1 d2 flutail_load
+xtrim VDD trim_ground vbt vcas pd d1 d2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 flutail_trim
+xstage2 VDD 0 pd IBIAS d2 s2 flutail_stage2
+xrestore VDD 0 s2 rdy cmp OUT flutail_restore
+Vtrim trim_ground 0 0
+
+* output load: one cell input and 20 fF
+xout_load out_load OUT vio 0 sg13g2_inv_1
+Cout OUT 0 20f

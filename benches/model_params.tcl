@@ -1,0 +1,278 @@
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
+namespace eval model_params {
+    # the code at which the block runs hold the DAC, and its units
+    variable code 64
+    variable units 127
+
+    # input overdrive of the delay step
+    variable overdrive 0.02
+
+    # the lag is read from one phase, so the phase must stay where a
+    # single pole still describes it
+    variable largest_phase 0.5
+
+    variable parts {0.1666667 0.5 0.8333333}
+    variable scalars {trip balance level_low level_high load dac}
+}
+
+proc model_params::read_blocks {path} {
+    variable scalars
+    variable parts
+    set text [table::text $path]
+    set raw [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set kind [lindex $fields 0]
+        set where "$path line $line_number"
+        if {$kind in $scalars} {
+            set key $kind
+            set count 2
+        } elseif {$kind in {input current}} {
+            set key $kind
+            set count 4
+        } elseif {$kind eq "admittance"} {
+            set key [lrange $fields 0 2]
+            set count 6
+            if {[lindex $fields 1] ni {low high} || [lindex $fields 2] ni $parts} {
+                error "$where: admittance at an unknown point: $line"
+            }
+        } else {
+            error "$where: unknown line: $line"
+        }
+        if {[llength $fields] != $count} {
+            error "$where: [llength $fields] fields, expected $count: $line"
+        }
+        set values [lmap field [lrange $fields [expr {$kind eq "admittance" ? 3 : 1}] end] {
+            table::number $field $where
+        }]
+        if {$kind in {input current}} {
+            if {[dict exists $raw $key] && [lindex $values 0] in [lmap point [dict get $raw $key] {lindex $point 0}]} {
+                error "$where: $kind at [lindex $fields 1] Hz appears twice"
+            }
+            dict lappend raw $key $values
+            continue
+        }
+        if {[dict exists $raw $key]} {
+            error "$where: [join $key { }] appears twice"
+        }
+        dict set raw $key $values
+    }
+
+    # completeness
+    set missing {}
+    foreach name $scalars {
+        if {![dict exists $raw $name]} {
+            lappend missing $name
+        }
+    }
+    foreach kind {input current} {
+        if {![dict exists $raw $kind] || [llength [dict get $raw $kind]] != 2} {
+            lappend missing "$kind at two frequencies"
+        }
+    }
+    foreach side {low high} {
+        foreach part $parts {
+            if {![dict exists $raw [list admittance $side $part]]} {
+                lappend missing "admittance $side $part"
+            }
+        }
+    }
+    if {[llength $missing]} {
+        error "$path: missing [join $missing {, }]"
+    }
+    return $raw
+}
+
+# the response of d2 to the input or to a current, at the low or the high frequency
+proc model_params::response {raw kind which} {
+    set points [lsort -real -index 0 [dict get $raw $kind]]
+    return [lindex $points [expr {$which eq "low" ? 0 : 1}]]
+}
+
+proc model_params::first_stage {raw path} {
+    variable code
+    variable units
+    variable overdrive
+    variable largest_phase
+    variable parts
+    foreach name {trip balance level_low level_high load dac} {
+        set $name [lindex [dict get $raw $name] 0]
+    }
+
+    # transconductance as the ratio of the two responses of d2
+    set gain {}
+    foreach which {low high} {
+        lassign [response $raw input $which] frequency input_re input_im
+        lassign [response $raw current $which] other current_re current_im
+        if {$other != $frequency} {
+            error "$path: the input and current responses are at [format %g $frequency] Hz and [format %g $other] Hz"
+        }
+        set size [expr {$current_re ** 2 + $current_im ** 2}]
+        if {$size == 0} {
+            error "$path: d2 does not respond to a current at [format %g $frequency] Hz"
+        }
+        set re [expr {($input_re * $current_re + $input_im * $current_im) / $size}]
+        set im [expr {($input_im * $current_re - $input_re * $current_im) / $size}]
+        dict set gain $which [list $frequency $re $im $current_re]
+    }
+    lassign [dict get $gain low] - gm - impedance
+    if {$gm <= 0} {
+        error "$path: d2 falls as the input rises (transconductance [format %.4g $gm] S), a swapped sign"
+    }
+    if {$impedance <= 0} {
+        error "$path: d2 falls as current flows into it (impedance [format %.4g $impedance] Ohm)"
+    }
+    set go [expr {1.0 / $impedance}]
+
+    # lag of the signal current from the phase at the high frequency
+    lassign [dict get $gain high] frequency re im
+    set phase [expr {-atan2($im, $re)}]
+    if {$phase < 0 || $phase > $largest_phase} {
+        error [format "%s: transconductance phase %.2f deg at %g Hz is outside %.0f to 0 deg" \
+            $path [expr {-$phase * 180 / acos(-1)}] $frequency [expr {-$largest_phase * 180 / acos(-1)}]]
+    }
+    set lag [expr {$phase / (2 * acos(-1) * $frequency)}]
+
+    # currents
+    if {$dac <= 0} {
+        error "$path: DAC current [format %.4g $dac] A is not positive"
+    }
+    set itail [expr {$load - $dac}]
+    if {$itail <= 0} {
+        error "$path: load current [format %.4g $load] A does not exceed the DAC current [format %.4g $dac] A"
+    }
+    set iu [expr {$dac / $units}]
+    set share [expr {(2 * $code - $units) * $iu / $itail}]
+    if {abs($share) >= 1} {
+        error "$path: the trim current at code $code exceeds the tail current"
+    }
+
+    # levels
+    set vlow [expr {$level_low - $balance}]
+    set vhigh [expr {$level_high - $balance}]
+    if {$vlow >= 0 || $vhigh <= 0} {
+        error [format "%s: d2 is %.1f mV from balance at -20 mV and %.1f mV at +20 mV, a swapped sign" \
+            $path [expr {$vlow * 1e3}] [expr {$vhigh * 1e3}]]
+    }
+
+    # charge capacitance of d2 over each half of its swing, by the midpoint rule
+    foreach side {low high} {
+        set sum 0.0
+        foreach part $parts {
+            lassign [dict get $raw [list admittance $side $part]] frequency - susceptance
+            if {$frequency <= 0} {
+                error "$path: admittance at [format %g $frequency] Hz"
+            }
+            set capacitance [expr {$susceptance / (2 * acos(-1) * $frequency)}]
+            if {$capacitance <= 0} {
+                error "$path: d2 capacitance [format %.4g $capacitance] F at $part of the $side level"
+            }
+            set sum [expr {$sum + $capacitance}]
+        }
+        set cd2_$side [expr {$sum / [llength $parts]}]
+    }
+
+    # offset that puts the model's trip point of this code on the measured one
+    set offset [expr {$trip - $itail / $gm * 0.5 * log((1 + $share) / (1 - $share))}]
+    set signal [expr {$itail * tanh($gm * $overdrive / $itail)}]
+    return [dict create gm $gm go $go itail $itail cd2_low $cd2_low cd2_high $cd2_high \
+        vlow $vlow vhigh $vhigh iu $iu offset $offset gm_lag [expr {$lag * 1e9}] \
+        trip $trip balance $balance signal $signal]
+}
+
+proc model_params::crossings {times values level} {
+    set found {}
+    set last [expr {[llength $times] - 1}]
+    for {set i 0} {$i < $last} {incr i} {
+        set before [lindex $values $i]
+        set after [lindex $values $i+1]
+        if {$before < $level && $after >= $level} {
+            lappend found [list rise [table::interpolate $times $values $i $level]]
+        } elseif {$before >= $level && $after < $level} {
+            lappend found [list fall [table::interpolate $times $values $i $level]]
+        }
+    }
+    return $found
+}
+
+# stage 2 and restorer: d2 through balance to OUT through half the supply
+proc model_params::stage_delays {path balance supply} {
+    lassign [table::load $path {d2 out}] times d2 outputs
+    set edges [crossings $times $d2 $balance]
+    set outputs [crossings $times $outputs [expr {$supply / 2.0}]]
+    if {[lmap edge $edges {lindex $edge 0}] ne {rise fall}} {
+        error "$path: d2 crosses balance [llength $edges] times ([join [lmap edge $edges {lindex $edge 0}] {, }]), expected a rise and then a fall"
+    }
+    set result {}
+    foreach edge $edges next [lrange $edges 1 end] {
+        lassign $edge direction start
+        set stop [expr {$next eq "" ? Inf : [lindex $next 1]}]
+        set what [expr {$direction eq "rise" ? "rising" : "falling"}]
+        set within [lmap output $outputs {
+            expr {[lindex $output 1] >= $start && [lindex $output 1] < $stop ? $output : [continue]}
+        }]
+        if {[llength $within] == 0} {
+            error "$path: OUT does not cross half the supply after d2 [expr {$direction eq "rise" ? "rises" : "falls"}] through balance"
+        }
+        if {[lindex $within 0 0] ne $direction} {
+            error "$path: OUT crosses half the supply the wrong way after d2 $what through balance, a swapped edge"
+        }
+        if {[lindex $within end 0] ne $direction} {
+            error "$path: OUT crosses half the supply and returns after d2 $what through balance"
+        }
+        dict set result $direction [expr {([lindex $within end 1] - $start) * 1e9}]
+    }
+    return $result
+}
+
+proc model_params::write {path parameters} {
+    set chan [open $path w]
+    foreach name {gm go itail cd2_low cd2_high vlow vhigh iu offset gm_lag delay_rise delay_fall} {
+        puts $chan [format "%s %.6e" $name [dict get $parameters $name]]
+    }
+    close $chan
+}
+
+# parameters of one corner from the block runs in a folder
+proc model_params::from_runs {dir supply} {
+    set blocks [file join $dir blocks.txt]
+    set parameters [first_stage [read_blocks $blocks] $blocks]
+    set delays [stage_delays [file join $dir stage2.txt] [dict get $parameters balance] $supply]
+    dict set parameters delay_rise [dict get $delays rise]
+    dict set parameters delay_fall [dict get $delays fall]
+    return $parameters
+}
+
+proc model_params::figures {parameters} {
+    set lines {}
+    foreach {name key scale} {
+        gm_us gm 1e6  go_us go 1e6  itail_ua itail 1e6  iu_na iu 1e9
+        cd2_low_ff cd2_low 1e15  cd2_high_ff cd2_high 1e15
+        vlow_mv vlow 1e3  vhigh_mv vhigh 1e3  offset_mv offset 1e3  trip_mv trip 1e3
+        gm_lag_ns gm_lag 1  stage_rise_ns delay_rise 1  stage_fall_ns delay_fall 1
+    } {
+        lappend lines [format "%s = %.4f" $name [expr {[dict get $parameters $key] * $scale}]]
+    }
+    return $lines
+}
+
+proc model_params::main {arguments} {
+    if {[llength $arguments] != 0} {
+        error "usage: tclsh benches/model_params.tcl"
+    }
+    set dir [table::folder]
+    set parameters [from_runs $dir [table::supply]]
+    write [file join $dir flutail_params.txt] $parameters
+    return [figures $parameters]
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    table::run model_params model_params::main
+}

@@ -1,0 +1,2 @@
+finish run:
+	@true

@@ -1,0 +1,98 @@
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+source [file join $root benches model.tcl]
+
+set scratch [file join $root build tests model]
+file delete -force $scratch
+set env(SIGNOFF_VDD) 1.2
+
+# delays of the model's step with a parameter file of a case, in ns
+proc model_step {name} {
+    set dir [file join $::scratch $name]
+    file mkdir $dir
+    set ::env(SIGNOFF_DIR) $dir
+    set parameters [file join $::cases $name flutail_params.txt]
+    return [model::edges [model::icarus $parameters 0 1.2] 1.2]
+}
+
+proc expect_step {name expected} {
+    if {[catch {model_step $name} found]} {
+        report $name $found
+        return
+    }
+    set problems {}
+    foreach edge {rise fall} value $expected {
+        if {abs([dict get $found $edge] - $value) > 0.15} {
+            lappend problems "$edge [format %.3f [dict get $found $edge]] ns, expected $value"
+        }
+    }
+    report $name [join $problems {; }]
+}
+
+proc expect_step_failure {name pattern} {
+    if {![catch {model_step $name} found]} {
+        report $name "no failure: $found"
+    } elseif {![regexp -nocase -- $pattern $found]} {
+        report $name "failed without \"$pattern\": $found"
+    } else {
+        report $name ""
+    }
+}
+
+proc expect_lines {name lines expected} {
+    set problems {}
+    foreach line $lines {
+        regexp {^(\S+) = (\S+)$} $line -> figure value
+        dict set figures $figure $value
+    }
+    dict for {figure value} $expected {
+        if {![dict exists $figures $figure]} {
+            lappend problems "no $figure"
+        } elseif {abs([dict get $figures $figure] - $value) > 0.001} {
+            lappend problems "$figure = [dict get $figures $figure], expected $value"
+        }
+    }
+    report $name [join $problems {; }]
+}
+
+# 4 uA into 100 fF and 10 uS from 0.4 V below balance crosses after
+# 10 ns * ln 2, plus 2 ns or 3 ns through stage 2; a lag of 2 ns moves the
+# crossing to 9.110 ns, where 0.4 + 0.2 exp(-t/2) - exp(-t/10) is zero.
+# the model's step and the sampling add 0.05 ns, give or take 0.1 ns
+expect_step model_tb_step {8.98 9.98}
+expect_step model_tb_lag {11.16 12.16}
+expect_step model_tb_low_side {8.98 16.91}
+expect_step_failure model_tb_unknown "unknown parameter gout"
+expect_step_failure model_tb_garbled "unreadable line"
+expect_step_failure model_tb_missing "cannot read"
+
+# the larger error of the two edges, in both orders
+expect_lines compare_rise_worse [model::compare {rise 22 fall 12} {rise 18 fall 12.5}] {
+    delay_ns 22 tran_delay_ns 18 delay_err_pct 22.2222
+}
+expect_lines compare_fall_worse [model::compare {rise 12 fall 22} {rise 12.5 fall 18}] {
+    delay_ns 22 tran_delay_ns 18 delay_err_pct 22.2222
+}
+expect_lines compare_model_fast [model::compare {rise 10 fall 20} {rise 12 fall 18}] {
+    delay_rise_ns 10 tran_delay_fall_ns 18 delay_ns 20 delay_err_pct 16.6667
+}
+if {[catch {model::compare {rise 10 fall 10} {rise 0 fall 10}} message]} {
+    report compare_no_delay [expr {[string match "*rise edge*" $message] ? "" : $message}]
+} else {
+    report compare_no_delay "no failure"
+}
+
+# bad tables
+set env(SIGNOFF_DIR) $scratch
+foreach {name path pattern} [list \
+    edges_missing [file join $cases model_clean step.txt] "file not found" \
+    edges_rise_only [file join $cases delay_rise_only delay_0.8.txt] "no falling step" \
+    edges_swapped [file join $cases delay_swapped delay_0.8.txt] swapped \
+] {
+    if {![catch {model::edges $path 1.2} message]} {
+        report $name "no failure: $message"
+    } else {
+        report $name [expr {[regexp -nocase -- $pattern $message] ? "" : $message}]
+    }
+}
+
+exit [expr {$failures > 0}]
