@@ -72,13 +72,7 @@ proc logic::read_bench {path} {
     set lines {}
     set failures 0
     set checks ""
-    set line_number 0
-    foreach line [split [table::text $path] \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
+    foreach {line_number line} [table::lines $path] {
         if {$checks ne ""} {
             error "$path line $line_number: text after the closing line: $line"
         }
@@ -108,13 +102,7 @@ proc logic::read_reset {path} {
     variable listed
     set lines {}
     set counts {}
-    set line_number 0
-    foreach line [split [table::text $path] \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
+    foreach {line_number line} [table::lines $path] {
         if {[llength $counts]} {
             error "$path line $line_number: text after the closing line: $line"
         }

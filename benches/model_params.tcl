@@ -19,15 +19,8 @@ namespace eval model_params {
 proc model_params::read_blocks {path} {
     variable scalars
     variable parts
-    set text [table::text $path]
     set raw [dict create]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {line_number line} [table::lines $path #] {
         set fields [regexp -all -inline {\S+} $line]
         set kind [lindex $fields 0]
         set where "$path line $line_number"

@@ -49,6 +49,22 @@ proc table::text {path} {
     return $text
 }
 
+# line numbers and trimmed lines of a text file, without blank lines or
+# lines that start with the comment mark, when one is given
+proc table::lines {path {comment ""}} {
+    set result {}
+    set line_number 0
+    foreach line [split [text $path] \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || ($comment ne "" && [string index $line 0] eq $comment)} {
+            continue
+        }
+        lappend result $line_number $line
+    }
+    return $result
+}
+
 proc table::column {name} {
     set name [string tolower $name]
     regexp {^v\((.+)\)$} $name -> name

@@ -10,15 +10,8 @@ namespace eval trimfit {
 
 proc trimfit::read_trips {path} {
     variable codes
-    set text [table::text $path]
     set trips {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {line_number line} [table::lines $path #] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 2} {
             error "$path line $line_number: [llength $fields] fields, expected code and trip_mv: $line"

@@ -395,3 +395,81 @@ larger gate line slowed the start-up: with the old diode of 93 units, 16 um2
 units already took 0.75 us at ss_cold. The diode is now 194 units on a 6 uA
 reference, and the start-up bench reads 0.73 us at ss_cold with 23 um2 units.
 
+
+Model delay read at the pins
+----------------------------
+
+The model bench first took the first stage's transconductance lag and the
+input step at the pins. Each pin follows its 10 kOhm source with about
+2.9 ns through its own capacitance, while the model saw an ideal step, so at
+tt the model gave 15.85 ns rising and 10.45 ns falling against 17.22 ns and
+13.20 ns on transistors, an error of 20.8 %. The lag (gm_lag, 3.06 ns at tt)
+and the step are now both taken at the source, and the error is 5.3 % at tt
+(benches/model.tcl). gm_lag therefore holds the benches' 10 kOhm source
+impedance, and a chip simulation with another source impedance should
+change it.
+
+d2 capacitance either side of balance
+-------------------------------------
+
+The small-signal capacitance of d2 is 155 fF to 230 fF below balance, where
+stage 2's pMOS conducts, 75 fF to 95 fF above it, and about 230 fF at balance.
+One value could not time both edges within 10 %. The model carries cd2_low
+and cd2_high, each the mean of the capacitance at 1/6, 1/2 and 5/6 of its
+20 mV level (benches/model_blocks.cir).
+
+String choices in Icarus
+------------------------
+
+Icarus 13 compiles a case statement on a string wrongly. Every value of the
+model's parameter file landed in gm, an unknown name was not fatal, and vvp
+printed an operand error and still exited 0. The reader compares the names
+with an if chain, and the logic bench does the same. The bench runners treat
+any "error" line in a vvp log as a failure, whatever the exit status.
+
+Planted Iref fault too weak
+---------------------------
+
+The planned slip for the model's fault drew the loop's reference device at a
+quarter of its width (2.75u over 11 fingers). The tail then fell to 5.5 uA at
+tt, 4.0 uA at ss_cold and 7.2 uA at ff_hot, but the pair went deeper into weak
+inversion and its current at 20 mV fell only about 2.8 times, so the model's
+delay reached 36.3 ns, 30.2 ns and 41.4 ns, all under the 50 ns of
+model_delay_limit, and no row failed. The fault weak_iref now draws the
+reference device as one finger of 1 um instead of eleven, a slip of the
+finger count. The tail falls to 1.3 uA at ff_hot and the model's delay
+reaches 145.3 ns, 146.4 ns and 111.6 ns at tt, ss_cold and ff_hot (the
+transistor step agrees within 0.4 % at ff_hot), so the row catches it at
+every corner.
+
+Search ends below zero
+----------------------
+
+A trial keeps its bit while the comparator still reads high, so the search
+ends at the highest code whose trip point lies below zero. The calibrated
+trip point therefore lies up to one trim step below zero, never above, and
+the worst residual is about one step (0.48 mV at tt, 0.60 mV at ff_hot)
+rather than half a step. The records on the model show it (doc/records.rst),
+and the logic bench accepts a code within one step of the ideal one. It
+leaves the offset rows with margin, so the search was not changed.
+
+Flow setup
+----------
+
+The platform takes synthesis's clock period from an SDC line that sets
+clk_period or gives -period, so a period held in a variable of another name
+gave ABC a period of zero. The SDC names it clk_period.
+
+check_setup reported cmp as an input with no input delay while it had only a
+max delay. cmp now has an input delay of 0 on clk, a max delay of 5 ns from
+the port that bounds its wire and buffer delay to the first synchroniser
+flop, and no hold check. The 5 ns bound sets the setup figure (4.70 ns at the
+slow corner).
+
+The clock tree adds about 0.17 ns of latency at the flops, while rst_n
+arrives at about 0.01 ns, so the removal check failed at the fast corner
+until the flow inserted hold buffers on rst_n. It now has 0.124 ns of slack.
+
+The flow's run target pipes OpenROAD through tee, which hides its exit
+status. The timing session writes its report last, and scripts/flow.tcl
+fails when the report is missing.

@@ -8,8 +8,6 @@ below is a case that breaks the plan as it stood, with its severity, what
 changed, and the bench or test that now covers it. Findings 12 to 16 come from
 the reading of the second edition, and 17 and 18 from the second reading of
 the first.
-Where the part that covers a finding is not built yet, the finding is listed
-in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +49,7 @@ in signoff/pending.
      - costs the stretch row, can block offset_cal
      - eq shorts d1 to d2 in the first cycle of every trial.
      - cal bench; the offsets of -19 and -14 units as cases of the logic
-       bench, which is not built yet
+       bench
    * - 5
      - cal falls and RDY rises on one edge, so with the input 3 mV low and
        d2 high from the last trial OUT is high for up to 300 ns.
@@ -109,17 +107,21 @@ in signoff/pending.
        model, adds only about 12 ns at ff_hot, so the model's delay stays
        near 40 ns and no row fails.
      - blocks the faults check
-     - The model's fault is weak_iref instead: Iref in flutail_loop at a
-       quarter width, which cuts the tail about five times.
-     - the model bench, which is not built yet (listed in signoff/pending)
+     - The model's fault is weak_iref instead, Iref in flutail_loop. At a
+       quarter width it cut the tail 4.4 times at tt but the model's delay
+       reached only 30 to 41 ns, so it is drawn as one finger of eleven,
+       which gives 112 to 146 ns (design notes, planted Iref fault too
+       weak).
+     - row model_delay_limit on the model bench, fault weak_iref
    * - 13
      - A first stage modelled as gm into a capacitance with only a current
        limit integrates through the whole hold before a step, so the model
        reads 300 to 600 ns of delay against 27.7 ns.
      - blocks model_delay
      - The model carries the first stage's output conductance and the
-       levels of d2 at plus and minus 20 mV, from the same block decks.
-     - the model bench, which is not built yet (listed in signoff/pending)
+       levels of d2 at plus and minus 20 mV, from the same block decks,
+       and the capacitance of d2 either side of balance.
+     - model bench (row model_delay)
    * - 14
      - The trim step changes by 0.496 between ss_cold and ff_hot, where
        the pair's gm/I accounts for 0.65. The DAC carries 0.147, 0.168 and

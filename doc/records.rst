@@ -24,8 +24,10 @@ search ends on. The raw data go to build/records/calibration.csv (corner,
 offset_mv, code, residual_mv) for the datasheet's plots, and the summary to
 build/records/summary.txt. Neither is committed.
 
-The results below are from a run on 2026-12-26. Every calibration reached
-RDY, and no case is left out.
+The results below are from the three steps run on 2026-12-26 on the circuits,
+decks and model of commit 6ec42d9, with steps 2 and 3 run a second time,
+after a change to the script's line reader alone, with the same results.
+Every calibration reached RDY, and no case is left out.
 
 Drawn offsets
 -------------

@@ -22,15 +22,10 @@ proc flow_figures::corner {folder corner} {
     variable largest_slack
     set path [file join $folder 7_timing_$corner.rpt]
     set fields {}
-    set line_number 0
-    foreach line [split [table::text $path] \n] {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach {line_number line} [table::lines $path] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != 2} {
-            error "$path line $line_number: expected a name and a value: [string trim $line]"
+            error "$path line $line_number: expected a name and a value: $line"
         }
         lassign $words name value
         if {$name ni [list corner {*}$slacks {*}$counts]} {

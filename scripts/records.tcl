@@ -20,10 +20,8 @@ namespace eval records {
 # the pre-trim offsets of the trim bench's mismatch samples, in mV
 proc records::pretrim {path} {
     set values {}
-    set line_number 0
-    foreach line [split [table::text $path] \n] {
-        incr line_number
-        set fields [split [string trim $line] ,]
+    foreach {line_number line} [table::lines $path] {
+        set fields [split $line ,]
         if {[lindex $fields 0] ne "offset_pretrim"} {
             continue
         }
@@ -61,12 +59,7 @@ proc records::draw {count sigma seed} {
 proc records::parameters {path} {
     variable names
     set found [dict create]
-    set line_number 0
-    foreach line [split [table::text $path] \n] {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach {line_number line} [table::lines $path] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 2 || [lindex $fields 0] ni $names} {
             error "$path line $line_number: unreadable: $line"

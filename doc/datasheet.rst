@@ -1,0 +1,475 @@
+Flutail comparator
+==================
+
+Flutail is a self-calibrating continuous-time comparator for the analog
+comparator peripheral of a low-power microcontroller, on IHP SG13G2. An nMOS
+input pair sits on a single-transistor tail. A replica of the tail and of one
+input device, whose gate sees the input common mode, is compared with a
+reference current by a pMOS common-gate stage that drives the shared tail
+gate, so the tail current stays constant while the tail drops into triode at
+low common mode. The pair's gm/I, and with it the input-referred step of the
+7-bit trim DAC in the first-stage loads, therefore stays fixed over the input
+range. At every enable the logic shorts the inputs to VCM and sets the trim
+code by a successive-approximation search, and OUT follows the comparator
+once RDY rises.
+
+The IP uses sg13_lv MOS, rppd resistors and cap_cmim only. It contains
+the analog blocks, the calibration logic flutail_ctrl in the kit's standard
+cells behind a supply header, and an always-on clock gate, reset
+synchroniser and isolation.
+
+Block diagram
+-------------
+
+::
+
+              VCM
+               |
+   INP --[cal_switch]-- inp_g --+                 +-- trim (7-bit, nMOS sinks) <-- TRIM[6:0]
+   INN --[cal_switch]-- inn_g --+                 |   d1, d2 (eq switch between them)
+                                v                 v
+                   core: pair on tail M0 ----> load (pMOS mirror) --d2--> stage2 --s2--> restore --+--> OUT
+                         replica M0R/M1R, CG stage MA                                             |
+                                ^ y (shared tail gate)                               cmp <--------+
+   IBIAS --> bias --vbd, vba, vbt, vcas--> loop (Iref into x, sink at y, Cc at y)     |
+   EN, CLK --> clock gate, reset synchroniser, isolation --> flutail_ctrl (on vddl) <-+
+                                         cal, eq, TRIM[6:0], RDY <--
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 V to 1.32 V
+   * - INP, INN
+     - analog in
+     - Inputs, common mode 0.65 V to 0.9 V. Open while EN is low.
+   * - VCM
+     - analog in
+     - Calibration common mode, 0.8 V. Draws only switch charge.
+   * - IBIAS
+     - analog in
+     - Bias current, 1 uA into the pin. Clamped to VSS while EN is low.
+   * - EN
+     - in
+     - Enable. Low resets the logic, removes its supply, powers the analog
+       down and forces OUT, RDY and TRIM low.
+   * - CLK
+     - in
+     - 10 MHz clock. May keep running while EN is low.
+   * - OUT
+     - out
+     - Comparator output, high when INP is above INN. Low until RDY.
+   * - RDY
+     - out
+     - Calibration done.
+   * - TRIM[6:0]
+     - out
+     - Calibrated code.
+
+Pin rules
+~~~~~~~~~
+
+The following rules must hold at the pins. The benches apply them, and a
+part that breaks them is not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Rule
+     - Reason
+   * - EN low for at least two CLK cycles after VDD is valid.
+     - The flops power up at random. With EN high during the supply ramp the
+       clock gate can stay shut with RDY high.
+   * - IBIAS and VCM settled before EN rises, and valid while EN is high.
+     - The start-up wait is a fixed 12 cycles. A bias that is still starting
+       when the search begins leaves a wrong code with RDY high.
+   * - IBIAS turned off only after EN falls.
+     - Same reason. The bias pin is clamped to VSS while EN is low.
+   * - OUT is read only while RDY is high.
+     - OUT is held low until the calibration ends.
+
+Operation
+---------
+
+EN high turns on the logic's supply header, the bias and the replica loop at
+once. The clock gate passes CLK, and the reset synchroniser releases
+flutail_ctrl two cycles later with cal high, so the pair's gates sit at VCM.
+After a start-up wait of 12 cycles the search runs seven trials of five
+cycles each from the most significant bit, starting at code 64. In the first
+cycle of each trial the DAC takes the new code and eq shorts d1 to d2, so
+each trial starts from balance. The comparator output passes a two-flop
+synchroniser, so each decision has at least three cycles to resolve. A
+higher code moves the trip point up, and a trial keeps its bit when the
+comparator still reads high. After the last trial cal falls, eq is high for
+one cycle, and RDY rises four cycles later.
+
+.. list-table:: Calibration timing
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Time at 10 MHz
+   * - Reset synchroniser
+     - 2
+     - 0.2 us
+   * - Start-up wait
+     - 12
+     - 1.2 us
+   * - Search, 7 trials of 5 cycles
+     - 35
+     - 3.5 us
+   * - Hand-over, equalise and wait
+     - 5
+     - 0.5 us
+   * - Ready register
+     - 1
+     - 0.1 us
+
+RDY rises on the 54th rising edge of CLK after EN, 5.3 us to 5.4 us after
+EN depending on the clock phase. A CLK that stops while EN is high holds the
+search, which resumes with the clock. EN falling at any time ends the
+calibration: it clamps the bias, opens the input switches and grounds the
+pair's gates, pulls d1 and d2 to VDD, opens every steering switch of the DAC,
+isolates the logic's outputs, and removes the logic's supply. The next rise
+of EN starts a fresh calibration.
+
+The search ends at the highest code whose trip point lies below zero, so the
+calibrated trip point lies up to one trim step below zero, on one side only,
+and not within half a step of zero.
+
+.. figure:: datasheet_calibration.png
+
+   Calibration on transistors at tt: the trim code and cmp from EN to RDY
+   (func bench, input -3 mV before and through the hand-over).
+
+Electrical characteristics
+--------------------------
+
+Conditions unless noted: IBIAS 1 uA, VCM 0.8 V, CLK 10 MHz, input common
+mode 0.8 V, OUT loaded by one sg13g2_inv_1 input and 20 fF, inputs through
+10 kOhm. The corners are those of the specification.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - res, cap
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typ
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+The figures below come from the CI job (``.ci/run``) on a clean clone of
+commit 6ec42d9 on 2026-12-26. Each figure names its source: *extracted* is
+every block on transistors with flutail_core from its extracted layout
+(Magic, capacitance only) and the other blocks from their schematics with
+junction areas and estimated wire loads, and *model* is flutail_model with
+the parameters that its bench measured at that corner. A range is the least
+and the largest of a mismatch set (8 samples).
+
+.. list-table:: Electrical characteristics
+   :header-rows: 1
+   :widths: 26 18 12 11 11 11 11
+
+   * - Parameter
+     - Condition
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Offset after calibration
+     - 8 mismatch samples
+     - 2 mV max
+     - 0.001 to 0.46 mV
+     - 0.02 to 0.31 mV
+     - 0.03 to 0.44 mV
+     - extracted
+   * - Offset before trim
+     - 8 mismatch samples
+     - none
+     - 0.03 to 1.51 mV
+     -
+     -
+     - extracted
+   * - Offset after calibration
+     - 1000 offsets, sigma 0.92 mV, worst
+     - 2 mV max
+     - 0.475 mV
+     - 0.379 mV
+     - 0.593 mV
+     - model
+   * - Offset shift after calibration
+     - common mode 0.65 V to 0.9 V against 0.8 V
+     - 2 mV max
+     - 0.011 mV
+     - 0.046 mV
+     - 0.010 mV
+     - extracted
+   * - Trim range, input-referred
+     - least of both directions
+     - 20 mV min
+     - 29.8 mV
+     - 23.7 mV
+     - 37.1 mV
+     - extracted
+   * - Trim step, input-referred
+     - largest
+     - 0.7 mV max
+     - 0.48 mV
+     - 0.40 mV
+     - 0.60 mV
+     - extracted
+   * - Trip point, code 127 less code 0
+     -
+     - above 0
+     - 60.1 mV
+     - 47.8 mV
+     - 74.8 mV
+     - extracted
+   * - Propagation delay
+     - 20 mV below to 20 mV above the trip point, worst of 0.65 V, 0.8 V,
+       0.9 V and codes 0, 64, 127
+     - 50 ns max
+     - 25.7 ns
+     - 24.3 ns
+     - 27.6 ns
+     - extracted
+   * - Propagation delay
+     - inputs 250 mV apart, 0.65 V and 0.9 V
+     - 50 ns max
+     - 7.4 ns
+     - 7.0 ns
+     - 8.1 ns
+     - extracted
+   * - Wrong decisions after calibration
+     - 12 decisions of 3 mV and 20 mV at 0.65 V, 0.8 V and 0.9 V
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Enable to calibrated output
+     - EN to RDY
+     - 8 us max
+     - 5.33 us
+     - 5.33 us
+     - 5.33 us
+     - extracted
+   * - Active supply current
+     - after calibration
+     - 80 uA max
+     - 56.9 uA
+     -
+     -
+     - extracted
+   * - Power-down current
+     - EN low, CLK running, IBIAS off, worst of two entries
+     - 500 nA max at ff_hot
+     -
+     -
+     - 388.1 nA
+     - extracted
+   * - Replica loop phase margin
+     - worst of 0.65 V, 0.8 V and 0.9 V
+     - 45 deg min
+     - 63.2 deg
+     - 66.4 deg
+     - 59.1 deg
+     - extracted
+   * - Start-up
+     - EN to tail and trim currents within 2 %
+     - 1 us max
+     - 0.61 us
+     - 0.73 us
+     - 0.47 us
+     - extracted
+   * - Model delay
+     - 20 mV step about the trip point at 0.8 V, code 64, worse edge
+     - 50 ns max
+     - 19.35 ns
+     - 16.05 ns
+     - 22.55 ns
+     - model
+   * - Model delay against transistors
+     - same step, larger error of both edges
+     - 10 % max
+     - 5.3 %
+     - 7.7 %
+     - 4.3 %
+     - model, extracted
+
+The stretch row, an offset after calibration of at most 1 mV, holds at every
+corner on transistors and on the model. The offset rows on transistors are
+judged on the 8 samples of a fixed seed, and the model's records on 1000
+offsets drawn from the sigma of those samples (the root mean square of their
+magnitudes). The crossings of process, supply, temperature and passives that
+the corners leave out are in the crossings document, where every row that
+their benches carry holds.
+
+Curves
+------
+
+The plots are drawn by doc/plot_datasheet.tcl (``make datasheet-plots``)
+from the CI run named above, except the tail current, which comes from
+``make datasheet-runs`` on the circuits of the same commit, and the offsets,
+which come from the records on the model.
+
+.. figure:: datasheet_trim.png
+
+   Trip point against trim code at the three corners (trim bench, extracted).
+
+.. figure:: datasheet_tail.png
+
+   Tail current against input common mode at ss_cold and ff_hot, with the
+   replica loop and with the tail gate held at its value at 0.8 V
+   (benches/tail_cm.cir, extracted, by ``make datasheet-runs``).
+
+.. figure:: datasheet_loop.png
+
+   Gain and phase of the replica loop at 0.8 V common mode (loop bench,
+   extracted).
+
+.. figure:: datasheet_offset.png
+
+   Offset before calibration (the drawn offsets) and after it at the three
+   corners, from the records on the model (``make records``).
+
+Model
+-----
+
+flutail_model (model/flutail_model.sv) is a real-number SystemVerilog model
+of the analog blocks for chip simulations in Icarus. flutail (model/flutail.sv)
+has the pins of the IP and places the always-on logic, flutail_ctrl and the
+model, so a chip simulation runs the logic of the silicon. The first stage is
+a signal current itail tanh(gm vd / itail) that follows the input with the
+lag gm_lag, less the trim current (2 code - 127) iu, into the output
+conductance go and the capacitance of d2 (cd2_low below balance, cd2_high
+above it), between the levels vlow and vhigh that d2 reaches at -20 mV and
++20 mV, and reset by eq. Stage 2 and the restorer are a threshold at balance
+with the delays delay_rise and delay_fall, and OUT is gated by RDY. While EN
+is high, cmp and OUT go unknown when IBIAS leaves 0.5 uA to 1.5 uA or VCM
+leaves 0.75 V to 0.85 V.
+
+The parameters are read from a file given by +flutail_params=FILE (one
+"name value" line each, SI units, delays in ns), and +flutail_offset=VOLTS
+sets the input offset. The model bench writes the file of each corner from
+its block decks. The defaults are the tt values below.
+
+.. list-table:: Model parameters (model bench, extracted)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gm
+     - 161.6 uS
+     - 180.1 uS
+     - 147.0 uS
+   * - go
+     - 8.13 uS
+     - 9.07 uS
+     - 7.70 uS
+   * - itail
+     - 24.0 uA
+     - 21.0 uA
+     - 26.4 uA
+   * - cd2_low, cd2_high
+     - 172 fF, 85 fF
+     - 184 fF, 88 fF
+     - 169 fF, 80 fF
+   * - vlow, vhigh
+     - -273 mV, 303 mV
+     - -175 mV, 360 mV
+     - -357 mV, 223 mV
+   * - iu
+     - 38.5 nA
+     - 34.1 nA
+     - 43.6 nA
+   * - gm_lag
+     - 3.06 ns
+     - 3.10 ns
+     - 3.06 ns
+   * - delay_rise, delay_fall
+     - 4.39 ns, 4.19 ns
+     - 4.39 ns, 4.07 ns
+     - 4.60 ns, 4.51 ns
+
+gm_lag contains the 10 kOhm source impedance of the benches at each input,
+and a chip simulation with another source impedance should change it.
+
+Logic
+-----
+
+flutail_ctrl is synthesised by Yosys into the kit's sg13g2 cells (79 cells in
+the flow). Its own bench runs it in Icarus, as RTL and as the synthesised
+netlist, around the model at its default parameters. It checks the final code
+for offsets across the trim range (the ends, beyond both ends, and 19 and 14
+units of either sign), RDY on the 54th clock edge after EN, OUT after RDY for
+inputs of 3 mV and 250 mV of either sign, EN falling mid-search and rising
+again, and CLK stopped twice during a calibration. The reset test samples
+OUT, RDY, TRIM, cal and eq every 10 ns from the first clock edge after reset,
+through three enables.
+
+.. list-table:: Logic results
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Failures of the logic bench (RTL and netlist)
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+   * - Setup slack, routed, slow and fast Liberty, 5 % derate, 10 MHz
+     - 0 ns min
+     - 4.70 ns (slow)
+   * - Hold slack, same conditions
+     - 0 ns min
+     - 0.124 ns (fast, rst_n removal)
+   * - Routing, antenna, slew, capacitance and fanout violations
+     - 0
+     - 0
+
+Layout
+------
+
+flutail_core (input pair, tails, replica and common-gate stage) is drawn by
+layout/flutail_core.tcl for Magic. The pair is a cross-coupled quad of four
+2.5 um fingers per device with a dummy at each end of every row, the tails
+are interdigitated, and the common-gate pMOS sits in its own n-well tied to
+x. The core measures 808.5 um2, with no error in the kit's DRC deck and an
+LVS match. The project's own script reads 9.54 um for the farthest N+ area
+from a substrate tie (LU.b, 20 um max), no wide-metal spacing violation, and
+no offset between the centroids of the pair's halves. The other blocks are
+schematics.
+
+.. figure:: flutail_core.png
+
+   flutail_core.

@@ -30,31 +30,32 @@ other blocks are schematics.
 
 ## Results
 
-The figures below come from the CI job (`.ci/run`) on clean clones of
-commits e178593, 4d09a38 and 3511a8b on 2026-12-26, which gave the same
-figures. The circuits and decks of 3511a8b are those of this commit.
+The datasheet (doc/datasheet.rst) describes the IP for its users, with every
+figure, its plots and the model's parameters. The figures below come from the
+CI job (`.ci/run`) on a clean clone of commit 6ec42d9 on 2026-12-26.
 flutail_core is simulated from its extracted layout (Magic, capacitance only)
 in every bench, and every other block from its schematic (leaf cells
-netlisted by xschem, with junction areas and estimated wire loads). No
-figure comes from a model yet.
+netlisted by xschem, with junction areas and estimated wire loads). Figures
+from the model say so.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_typ, function (wrong decisions of 12) | 0 | 0 | 0 | 0 |
 | enable_to_ready | at most 8 us | 5.33 us | 5.33 us | 5.33 us |
-| active_current | at most 80 uA at tt | 57.1 uA | | |
+| active_current | at most 80 uA at tt | 56.9 uA | | |
 | offset_cal, offset_cal_stretch (8 samples) | at most 2 mV, 1 mV | 0.001 to 0.46 mV | 0.02 to 0.31 mV | 0.03 to 0.44 mV |
 | offset_pretrim (8 samples, reported) | none | 0.03 to 1.51 mV | | |
 | cm_shift | at most 2 mV | 0.011 mV | 0.046 mV | 0.010 mV |
 | trim_range | at least 20 mV | 29.8 mV | 23.7 mV | 37.1 mV |
 | trim_step | at most 0.7 mV | 0.48 mV | 0.40 mV | 0.60 mV |
 | delay (worst of 0.65, 0.8 and 0.9 V, codes 0, 64, 127) | at most 50 ns | 25.7 ns | 24.3 ns | 27.6 ns |
-| powerdown_current (worst of both entries) | at most 500 nA at ff_hot | | | 393.1 nA |
+| powerdown_current (worst of both entries) | at most 500 nA at ff_hot | | | 388.1 nA |
 | loop_stability (worst of 0.65, 0.8 and 0.9 V) | at least 45 deg | 63.2 deg | 66.4 deg | 59.1 deg |
 | startup | at most 1 us | 0.61 us | 0.73 us | 0.47 us |
-| model_delay | within 10 % | not built | not built | not built |
-| logic_bench, logic_reset | 0 | not built | | |
-| flow_setup, flow_hold, flow_route | slack 0 or more, 0 violations | not built | | |
+| model_delay (model against transistors, larger error of both edges) | within 10 % | 5.3 % | 7.7 % | 4.3 % |
+| logic_bench, logic_reset (Icarus, RTL and netlist, around the model) | 0 | 0, 0 | | |
+| flow_setup, flow_hold (routed, slow and fast Liberty, 5 % derate) | slack 0 or more | 4.70 ns, 0.124 ns | | |
+| flow_route (routing, antenna, slew, capacitance, fanout) | 0 violations | 0 | | |
 
 Rows of the project's own, from the same run:
 
@@ -63,15 +64,25 @@ Rows of the project's own, from the same run:
 | trim_slope (trip point at code 127 less that at code 0) | above 0 | 60.1 mV | 47.8 mV | 74.8 mV |
 | handover_function (wrong outputs after a hand-over with 250 mV, either sign) | 0 | 0 | 0 | 0 |
 | handover_delay (inputs 250 mV apart, 0.65 V and 0.9 V) | at most 50 ns | 7.4 ns | 7.0 ns | 8.1 ns |
+| model_delay_limit (the model's delay, worse edge, model) | at most 50 ns | 19.35 ns | 16.05 ns | 22.55 ns |
 
 The drawn core passes its own configuration (signoff/core.toml) in the same
 run with SIGNOFF PASS: no error in the kit's DRC deck, an LVS match, an area
 of 808.5 um2, and a loop phase margin of at least 59.1 deg on the extracted
 core. The project's layout rules read 9.54 um for the farthest N+ area from
 a substrate tie (LU.b, at most 20 um), no wide-metal spacing violation, and
-no offset between the centroids of the pair's halves. The planted faults
-trim_polarity (trim steering swapped, trim_slope reads -60.1 mV) and
-pair_centroid (pair placed A A B B) are caught.
+no offset between the centroids of the pair's halves.
+
+| Planted fault | Slip | Caught by |
+|---|---|---|
+| trim_polarity | trim steering swapped between d1 and d2 | trim_slope reads -47.8 to -74.8 mV |
+| pair_centroid | pair fingers placed A A B B | the project's layout rules (pair centroid offset) |
+| weak_iref | Iref device in flutail_loop drawn as one finger of eleven | model_delay_limit reads 111.6 to 146.4 ns |
+| sar_keep_bit | the search keeps every trial bit whatever cmp says | logic_bench reads 56 failures |
+
+The model's calibration over 1000 offsets at each corner (`make records`,
+outside CI, doc/records.rst) leaves at most 0.475, 0.379 and 0.593 mV at tt,
+ss_cold and ff_hot, none over 1 mV.
 
 ![flutail_core](doc/flutail_core.png)
 
@@ -139,11 +150,13 @@ logic's supply and clamps its rail to VSS.
 ## Use
 
 The project needs these tools on the path: ngspice 45, xschem, Yosys with
-read_slang, Magic, tclsh, patch, and `signoff`, the sign-off command, which
-judges every row of the specification. Only a run whose last line is SIGNOFF
-PASS is signed off. The IHP SG13G2 kit must be under `$PDK_ROOT` (default
-/opt/pdk). The picture of the layout needs a Python with the klayout module
-in `$PYTHON_EXE`. A missing tool, kit or file stops the build with a message
+read_slang, Magic, Icarus Verilog (iverilog and vvp), OpenROAD, make, tclsh,
+patch, and `signoff`, the sign-off command, which judges every row of the
+specification. Only a run whose last line is SIGNOFF PASS is signed off. The
+IHP SG13G2 kit must be under `$PDK_ROOT` (default /opt/pdk), and
+OpenROAD-flow-scripts' flow folder in `$FLOW_HOME`. The picture of the
+layout needs a Python with the klayout module in `$PYTHON_EXE`, and the
+datasheet's plots need gnuplot (Debian package gnuplot-nox). A missing tool, kit or file stops the build with a message
 that names it.
 
 | Command | Does |
@@ -155,6 +168,10 @@ that names it.
 | `make crossings` | runs the short benches at the crossings (doc/crossings.rst), outside CI |
 | `make search-codes` | runs the logic's search and the played one with three mismatch samples at tt and writes doc/search_codes.txt, outside CI |
 | `make layout-png` | draws doc/flutail_core.png from the core's GDS |
+| `make flow` | runs the kit's OpenROAD flow on flutail_ctrl into build/flow, as the flow bench does |
+| `make records` | runs calibration on the model over 1000 offsets at each corner (doc/records.rst), outside CI |
+| `make datasheet-runs` | runs the tail current against common mode for the datasheet, outside CI |
+| `make datasheet-plots` | draws the datasheet's plots from the last `signoff run` of flutail.toml, the datasheet runs and the records |
 
 `make check` runs `signoff run signoff/flutail.toml` whole, and `.ci/run` is
 the CI job: it builds everything from a clean tree, runs `signoff run` on each
@@ -169,11 +186,13 @@ drawn core), runs `make rules` and `make test`, and prints signoff/pending.
 | spice/ | flutail_analog, flutail_digital and flutail, hand-written |
 | layout/ | flutail_core drawn by a Tcl script for Magic |
 | rtl/ | flutail_ctrl in SystemVerilog |
-| scripts/ | synthesis (synth.tcl), the writer of the logic's SPICE netlist (logic_spice.tcl), the layout rules (layout_rules.tcl) and the table of search codes (search_codes.tcl) |
-| benches/ | ngspice decks, the played search that the trip and hand-over decks include, the split-ground blocks that the start-up and trim decks include, and the routines that read the decks' output (table.tcl holds their shared reader) |
-| signoff/ | the configurations, the locked limits, the pending list, and the crossings in signoff/crossings/ |
+| model/ | flutail_model, the real-number model of the analog blocks, and flutail, the IP's pins around the always-on logic, flutail_ctrl and the model |
+| flow/ | the configuration, constraints and timing script of the OpenROAD flow |
+| scripts/ | synthesis (synth.tcl), the writer of the logic's SPICE netlist (logic_spice.tcl), the layout rules (layout_rules.tcl), the table of search codes (search_codes.tcl), the flow's runner and report reader (flow.tcl, flow_figures.tcl) and the records (records.tcl) |
+| benches/ | ngspice decks, the model bench and the logic bench with their testbenches, the played search that the trip and hand-over decks include, the split-ground blocks that the start-up and trim decks include, and the routines that read the decks' output (table.tcl holds their shared reader) |
+| signoff/ | the configurations, the locked limits, the pending list, the crossings in signoff/crossings/ and the datasheet's runs in signoff/datasheet/ |
 | tests/ | tests of the routines, the scripts and the netlist writer, their cases, and the planted faults |
-| doc/ | design notes, design review, crossings, the recorded search codes, the layout's picture and its script |
+| doc/ | datasheet with its plots and their script (plot_datasheet.tcl), design notes, design review, crossings, records, the recorded search codes, the layout's picture and its script |
 
 ## Simulation time
 
@@ -192,18 +211,23 @@ on the same machine, so the figures may read up to about 10 % high.
 | trim | DC search over the codes, then the currents and gm at code 64, analog only | 131.4 s |
 | func | 8.4 us, logic on transistors, step at most 200 ps | 1024 s |
 | pd | 10.72 us, logic on transistors, step at most 200 ps, at ff_hot | 1251 s |
+| model | three block decks, a 300 ns transistor step and the model in Icarus | 16 s to 18.5 s |
+| logic | 24 calibrations of the model with the logic in Icarus and two reset runs, no corner | 5.7 s |
+| flow | the kit's OpenROAD flow on flutail_ctrl and two timing sessions, no corner | 117 s |
 
-A whole `signoff run signoff/flutail.toml` makes 60 runs, about 6900 s of CPU
-by the table above, and the fault trim_polarity adds three trim runs, about
-390 s. The logic decks keep their 200 ps step limit, which costs 1.7 times
-their CPU (design notes, whole-circuit runs stop at logic events).
+A whole `signoff run signoff/flutail.toml` makes 65 runs, about 7100 s of
+CPU by the table above. The faults add three trim runs (trim_polarity, about
+390 s), three model runs (weak_iref) and one logic run (sar_keep_bit). The
+logic decks keep their 200 ps step limit, which costs 1.7 times their CPU
+(design notes, whole-circuit runs stop at logic events).
 
-A whole `.ci/run` on a clean clone of commit 3511a8b, with an empty HOME, took
-1447 s of wall time and 7291 s of CPU (user and system, by `/usr/bin/time`)
-on 8 cores on 2026-12-26 (an earlier run of 4d09a38 took 1363 s and 7061 s), within the 30 minutes and 2.5 CPU-hours that CI
-aims at. It ended with exit status 0: SIGNOFF PASS for core.toml, SIGNOFF
-OPEN for flutail.toml with 15 of its 21 rows met and the six rows of the
-model, the logic bench and the flow not built and on the pending list, both
-planted faults caught, the layout rules clean, and 119 of the project's 119
-tests passed. Its figures equal those of the runs in the results above. pd at ff_hot is the longest run, and signoff starts it first. On a
-machine with 2 cores the same work would take about an hour, by the CPU time.
+A whole `.ci/run` on a clean clone of commit 6ec42d9, with an empty HOME,
+took 1428 s of wall time and 7266 s of CPU (user and system, by
+`/usr/bin/time`) on 8 cores on 2026-12-26, within the 30 minutes and 2.5
+CPU-hours that CI aims at. It ended with exit status 0: SIGNOFF PASS for
+core.toml and for flutail.toml, with every row met, the four planted faults
+caught (three in flutail.toml, pair_centroid in core.toml), the layout rules
+clean, 229 of the project's 229 tests passed, and nothing on the pending
+list. pd at ff_hot is the longest run, and signoff starts it first. On a
+machine with 2 cores the same work would take about an hour, by the CPU
+time.
