@@ -128,8 +128,8 @@ one cycle, and RDY rises four cycles later.
      - 35
      - 3.5 us
    * - Hand-over, equalise and wait
-     - 5
-     - 0.5 us
+     - 4
+     - 0.4 us
    * - Ready register
      - 1
      - 0.1 us

@@ -473,3 +473,12 @@ until the flow inserted hold buffers on rst_n. It now has 0.124 ns of slack.
 The flow's run target pipes OpenROAD through tee, which hides its exit
 status. The timing session writes its report last, and scripts/flow.tcl
 fails when the report is missing.
+
+Calibration timing table one cycle long
+---------------------------------------
+
+The table of calibration steps counted five cycles of hand-over and one of
+the ready register, 55 cycles in all, while RDY rises on the 54th rising
+edge of CLK after EN (logic bench, and 5.33 us on transistors with EN 30 ns
+before an edge). The hand-over is four cycles and the ready register the
+fifth, and the table now says so.

@@ -144,7 +144,7 @@ logic's supply and clamps its rail to VSS.
 | Reset synchroniser | 2 | 0.2 us |
 | Start-up wait | 12 | 1.2 us |
 | Search, 7 trials of 5 cycles | 35 | 3.5 us |
-| Hand-over, equalise and wait | 5 | 0.5 us |
+| Hand-over, equalise and wait | 4 | 0.4 us |
 | Ready register | 1 | 0.1 us |
 
 ## Use
