@@ -182,8 +182,9 @@ mode 0.8 V, OUT loaded by one sg13g2_inv_1 input and 20 fF, inputs through
      - 85 C
      - bcs
 
-The figures below come from the CI job (``.ci/run``) on a clean clone of
-commit 6ec42d9 on 2026-12-26. Each figure names its source: *extracted* is
+The figures below come from the CI job (``.ci/run``) on clean clones of
+commits 6ec42d9 and 3900891 on 2026-12-26, which gave the same figures.
+Each figure names its source: *extracted* is
 every block on transistors with flutail_core from its extracted layout
 (Magic, capacitance only) and the other blocks from their schematics with
 junction areas and estimated wire loads, and *model* is flutail_model with
@@ -334,7 +335,7 @@ Curves
 ------
 
 The plots are drawn by doc/plot_datasheet.tcl (``make datasheet-plots``)
-from the CI run named above, except the tail current, which comes from
+from the CI run of 6ec42d9, except the tail current, which comes from
 ``make datasheet-runs`` on the circuits of the same commit, and the offsets,
 which come from the records on the model.
 
