@@ -32,7 +32,7 @@ alter vdiff dc = $trip
 op
 set balance = $&v(d2)
 echo "balance $balance" >> blocks.txt
-let load = -i(vload)
+let load = i(vload)
 echo "load $&load" >> blocks.txt
 echo "dac $&i(vtrim)" >> blocks.txt
 destroy all

@@ -1,8 +1,7 @@
 * the analog blocks of flutail_analog at trim code 64, with the bench around them
 
-* supplies; the first-stage load has its own, so that the pair's current can be read
+* supplies; the bench buffers and the output load have their own
 VDD VDD 0 {vdd}
-Vload vdd_load 0 {vdd}
 VIO vio 0 {vdd}
 
 * control inputs through kit buffers: enabled, ready, no calibration
@@ -36,18 +35,7 @@ Bn inn_src 0 v = 0.8 - 0.5 * v(vdiff)
 Rp inp_src INP 10k
 Rn inn_src INN 10k
 
-* the blocks as in flutail_analog, with the load's supply and the DAC's
-* ground return brought out
-xswitch VDD 0 EN cal INP INN VCM inp_g inn_g flutail_cal_switch
-xbias VDD 0 IBIAS EN vbd vba vbt vcas pd flutail_bias
-xcore 0 inp_g inn_g d1 d2 x y y vba flutail_core
-xloop VDD 0 vbd IBIAS pd x y flutail_loop
-xload vdd_load 0 EN eq d1 d2 flutail_load
-xtrim VDD trim_ground vbt vcas pd d1 d2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 flutail_trim
-xstage2 VDD 0 pd IBIAS d2 s2 flutail_stage2
-xrestore VDD 0 s2 rdy cmp OUT flutail_restore
-Vtrim trim_ground 0 0
+.include split_ground.inc
 
-* output load: one cell input and 20 fF
-xout_load out_load OUT vio 0 sg13g2_inv_1
+* output load: one cell input, as in split_ground.inc, and 20 fF
 Cout OUT 0 20f

@@ -380,7 +380,7 @@ The parameters are read from a file given by +flutail_params=FILE (one
 sets the input offset. The model bench writes the file of each corner from
 its block decks. The defaults are the tt values below.
 
-.. list-table:: Model parameters (model bench, extracted)
+.. list-table:: Model parameters (model bench in the CI runs above, extracted)
    :header-rows: 1
 
    * - Parameter
