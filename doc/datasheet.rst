@@ -183,7 +183,8 @@ mode 0.8 V, OUT loaded by one sg13g2_inv_1 input and 20 fF, inputs through
      - bcs
 
 The figures below come from the CI job (``.ci/run``) on clean clones of
-commits 6ec42d9 and 3900891 on 2026-12-26, which gave the same figures.
+commits 6ec42d9, 3900891 and bf049cb on 2026-12-26, which gave the same
+figures.
 Each figure names its source: *extracted* is
 every block on transistors with flutail_core from its extracted layout
 (Magic, capacitance only) and the other blocks from their schematics with

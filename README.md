@@ -32,8 +32,8 @@ other blocks are schematics.
 
 The datasheet (doc/datasheet.rst) describes the IP for its users, with every
 figure, its plots and the model's parameters. The figures below come from the
-CI job (`.ci/run`) on clean clones of commits 6ec42d9 and 3900891 on
-2026-12-26, which gave the same figures.
+CI job (`.ci/run`) on clean clones of commits 6ec42d9, 3900891 and bf049cb
+on 2026-12-26, which gave the same figures.
 flutail_core is simulated from its extracted layout (Magic, capacitance only)
 in every bench, and every other block from its schematic (leaf cells
 netlisted by xschem, with junction areas and estimated wire loads). Figures
@@ -222,10 +222,10 @@ CPU by the table above. The faults add three trim runs (trim_polarity, about
 logic decks keep their 200 ps step limit, which costs 1.7 times their CPU
 (design notes, whole-circuit runs stop at logic events).
 
-A whole `.ci/run` on a clean clone of commit 3900891, with an empty HOME,
-took 1557 s of wall time and 7900 s of CPU (user and system, by
-`/usr/bin/time`) on 8 cores on 2026-12-26 (an earlier run of 6ec42d9 took
-1428 s and 7266 s), within the 30 minutes and 2.5 CPU-hours that CI aims at.
+A whole `.ci/run` on a clean clone of commit bf049cb, with an empty HOME,
+took 1518 s of wall time and 7556 s of CPU (user and system, by
+`/usr/bin/time`) on 8 cores on 2026-12-26 (earlier runs of 6ec42d9 and
+3900891 took 1428 s and 7266 s, and 1557 s and 7900 s), within the 30 minutes and 2.5 CPU-hours that CI aims at.
 It ended with exit status 0: SIGNOFF PASS for core.toml and for
 flutail.toml, with every row met, the four planted faults caught (three in
 flutail.toml, pair_centroid in core.toml), the layout rules clean, 229 of
