@@ -35,8 +35,8 @@ Rn in_src INN 10k
 * common-gate drain (y) and the tail gates (ygate)
 xswitch VDD 0 EN cal INP INN VCM inp_g inn_g flutail_cal_switch
 xbias VDD 0 IBIAS EN vbd vba vbt vcas pd flutail_bias
-xcore 0 inp_g inn_g d1 d2 x ygate y vba flutail_core
-xloop VDD 0 vbd IBIAS pd x y flutail_loop
+xcore 0 inp_g inn_g d1 d2 x ygate y vba csr flutail_core
+xloop VDD 0 vbd IBIAS pd x y csr flutail_loop
 xload VDD 0 EN eq d1 d2 flutail_load
 xtrim VDD 0 vbt vcas pd d1 d2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 flutail_trim
 xstage2 VDD 0 pd IBIAS d2 s2 flutail_stage2

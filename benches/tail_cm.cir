@@ -34,8 +34,8 @@ Rn in_src INN 10k
 * drains are brought out through zero sources to read the tail current
 xswitch VDD 0 EN cal INP INN VCM inp_g inn_g flutail_cal_switch
 xbias VDD 0 IBIAS EN vbd vba vbt vcas pd flutail_bias
-xcore 0 inp_g inn_g pair1 pair2 x y y vba flutail_core
-xloop VDD 0 vbd IBIAS pd x y flutail_loop
+xcore 0 inp_g inn_g pair1 pair2 x y y vba csr flutail_core
+xloop VDD 0 vbd IBIAS pd x y csr flutail_loop
 xload VDD 0 EN eq d1 d2 flutail_load
 xtrim VDD 0 vbt vcas pd d1 d2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 flutail_trim
 xstage2 VDD 0 pd IBIAS d2 s2 flutail_stage2
@@ -43,8 +43,8 @@ Vpair1 d1 pair1 0
 Vpair2 d2 pair2 0
 
 * the same first stage with its tail gate held at the loop's value at 0.8 V
-xcore_fixed 0 inp_g inn_g fixed_pair1 fixed_pair2 fixed_x gate fixed_y vba flutail_core
-xloop_fixed VDD 0 vbd IBIAS pd fixed_x fixed_y flutail_loop
+xcore_fixed 0 inp_g inn_g fixed_pair1 fixed_pair2 fixed_x gate fixed_y vba fixed_csr flutail_core
+xloop_fixed VDD 0 vbd IBIAS pd fixed_x fixed_y fixed_csr flutail_loop
 xload_fixed VDD 0 EN eq fixed_d1 fixed_d2 flutail_load
 xtrim_fixed VDD 0 vbt vcas pd fixed_d1 fixed_d2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 flutail_trim
 xstage2_fixed VDD 0 pd IBIAS fixed_d2 fixed_s2 flutail_stage2

@@ -270,6 +270,7 @@ port_label x 18.0 $low_x metal2
 port_label y 0.0 $tail_gate metal2
 port_label ya [expr {$ma_x - 2.0}] [expr {$ma_y + 0.25}] metal2
 port_label vba $ma_x [expr {$ma_y + 2.5}] metal2
+port_label csr 14.0 $low_csr metal2
 
 gds write flutail_core.gds
 quit -noprompt

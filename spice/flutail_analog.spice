@@ -8,8 +8,8 @@ xswitch VDD VSS EN cal INP INN VCM inp_g inn_g flutail_cal_switch
 * bias and replica tail loop
 * IBIAS is the nMOS gate line itself, so stage 2 and the loop sink take it directly
 xbias VDD VSS IBIAS EN vbd vba vbt vcas pd flutail_bias
-xcore VSS inp_g inn_g d1 d2 x y y vba flutail_core
-xloop VDD VSS vbd IBIAS pd x y flutail_loop
+xcore VSS inp_g inn_g d1 d2 x y y vba csr flutail_core
+xloop VDD VSS vbd IBIAS pd x y csr flutail_loop
 
 * first stage load and trim
 xload VDD VSS EN eq d1 d2 flutail_load

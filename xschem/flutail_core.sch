@@ -13,6 +13,7 @@ C {devices/iopin.sym} 0 -200 0 0 {name=p6 lab=x}
 C {devices/ipin.sym} 0 -180 0 0 {name=p7 lab=y}
 C {devices/opin.sym} 0 -160 0 0 {name=p8 lab=ya}
 C {devices/ipin.sym} 0 -140 0 0 {name=p9 lab=vba}
+C {devices/iopin.sym} 0 -120 0 0 {name=p10 lab=csr}
 T {input pair} 200 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 -300 0 0 {name=M1 l=2u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.7p as=1.7p pd=11.36u ps=11.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}

@@ -11,6 +11,7 @@ C {devices/ipin.sym} 0 -240 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} 0 -220 0 0 {name=p5 lab=pd}
 C {devices/iopin.sym} 0 -200 0 0 {name=p6 lab=x}
 C {devices/opin.sym} 0 -180 0 0 {name=p7 lab=y}
+C {devices/iopin.sym} 0 -160 0 0 {name=p8 lab=csr}
 T {reference and sink} 200 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=Mref l=2u w=11u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.04p as=2.04p pd=16.08u ps=16.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
