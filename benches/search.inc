@@ -1,8 +1,10 @@
 * the search of flutail_ctrl, played on flutail_analog by the control block
-* below through kit buffers at its 10 MHz timing: each trial starts from the
-* state the last one left, takes its code and eq at 10 ns with cal high, and
-* cmp is read at 310 ns, where the synchroniser samples it; the deck that
-* includes this gives VDD, vio and xdut
+* below through kit buffers at its 10 MHz timing. Each trial is a transient
+* of its own, which starts from the operating point with the code before it
+* and eq low, so it carries no charge over from the last trial's end. It
+* takes its code and eq at 10 ns with cal high, and cmp is read at 310 ns,
+* where the synchroniser samples it. The deck that includes this gives VDD,
+* vio and xdut.
 Ven en_src 0 {vdd}
 Vcal cal_src 0 pwl(0 {vdd})
 Veq eq_src 0 pwl(0 0 10n 0 11n {vdd} 110n {vdd} 111n 0)
@@ -70,7 +72,8 @@ if failed > 0
 end
 
 * hand-over: the last decision, cal low and eq for one cycle, rdy 500 ns
-* later; every run after this repeats it from the state of the last trial
+* later; every run after this repeats it from the operating point with the
+* last trial's code
 foreach j 0 1 2 3 4 5 6
   let before = (floor(previous / 2^$j) - 2 * floor(previous / 2^($j + 1))) * $supply
   let after = (floor(code / 2^$j) - 2 * floor(code / 2^($j + 1))) * $supply
