@@ -107,7 +107,9 @@ After a start-up wait of 12 cycles the search runs seven trials of five
 cycles each from the most significant bit, starting at code 64. In the first
 cycle of each trial the DAC takes the new code and eq shorts d1 to d2, so
 each trial starts from balance. The comparator output passes a two-flop
-synchroniser, so each decision has at least three cycles to resolve. A
+synchroniser, which samples it three cycles after the code changes, so
+each decision has two cycles (200 ns) to resolve after eq releases d1 and
+d2. A
 higher code moves the trip point up, and a trial keeps its bit when the
 comparator still reads high. After the last trial cal falls, eq is high for
 one cycle, and RDY rises four cycles later.

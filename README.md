@@ -133,8 +133,9 @@ flutail_ctrl two cycles later with cal high, so the pair's gates sit at VCM.
 After a start-up wait of 12 cycles the search runs seven trials of five cycles
 each from the most significant bit, starting at code 64. In the first cycle of
 each trial the DAC takes the new code and eq shorts d1 to d2. The comparator
-output passes a two-flop synchroniser, so each decision has at least three
-cycles to resolve. After the last trial cal falls, eq is high for one cycle,
+output passes a two-flop synchroniser, which samples it three cycles after
+the code changes, so each decision has two cycles (200 ns) to resolve after
+eq releases d1 and d2. After the last trial cal falls, eq is high for one cycle,
 and RDY rises four cycles later. EN low at any time clamps the bias, opens the input
 switches and grounds the pair's gates, pulls d1 and d2 to VDD, opens every
 steering switch of the DAC, isolates the logic's outputs, and removes the
