@@ -47,11 +47,10 @@ module logic_reset_tb;
     watching = 1'b1;
   end
 
-  // bias on only while enabled, as the pin rules allow
+  // bias current on at the enable edge, as the pin rules allow
   task automatic enable(input realtime at);
-    #(at - 100.0 - $realtime);
+    #(at - $realtime);
     ibias = 1e-6;
-    #100;
     en = 1'b1;
   endtask
 

@@ -375,8 +375,9 @@ conductance go and the capacitance of d2 (cd2_low below balance, cd2_high
 above it), between the levels vlow and vhigh that d2 reaches at -20 mV and
 +20 mV, and reset by eq. Stage 2 and the restorer are a threshold at balance
 with the delays delay_rise and delay_fall, and OUT is gated by RDY. While EN
-is high, cmp and OUT go unknown when IBIAS leaves 0.5 uA to 1.5 uA or VCM
-leaves 0.75 V to 0.85 V.
+is high, cmp and OUT go unknown when VCM leaves 0.75 V to 0.85 V, or when
+IBIAS lies outside 0.5 uA to 1.5 uA from 1 us after EN rises, the start-up
+time within which the bias block brings up a current that turns on with EN.
 
 The parameters are read from a file given by +flutail_params=FILE (one
 "name value" line each, SI units, delays in ns), and +flutail_offset=VOLTS
