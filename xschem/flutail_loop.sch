@@ -43,3 +43,36 @@ C {sg13g2_pr/cap_cpara.sym} 850 -220 0 0 {name=C1 model=cparasitic C=5f spicepre
 T {wire} 830 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 850 -250 0 0 {name=l15 lab=x}
 C {devices/lab_pin.sym} 850 -190 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 950 -220 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+T {wire} 930 -170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 950 -250 0 0 {name=l17 lab=csr}
+C {devices/lab_pin.sym} 950 -190 0 0 {name=l18 lab=VSS}
+T {common-mode floor} 1100 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -300 0 0 {name=Mfp l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {0.5 ua, one unit of mref, off in power-down with vbd} 1130 -250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1170 -330 2 0 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} 1130 -300 0 0 {name=l20 lab=vbd}
+C {devices/lab_pin.sym} 1170 -270 2 0 {name=l21 lab=vfl}
+C {devices/lab_pin.sym} 1170 -300 2 0 {name=l22 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -150 0 0 {name=Mfd l=5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.102p as=0.102p pd=1.28u ps=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {diode for vfl, 0.41 to 0.50 v over the corners, well under the 0.65 v end of the range} 1130 -100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1170 -180 2 0 {name=l23 lab=vfl}
+C {devices/lab_pin.sym} 1130 -150 0 0 {name=l24 lab=vfl}
+C {devices/lab_pin.sym} 1170 -120 2 0 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 1170 -150 2 0 {name=l26 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 0 0 0 {name=Mfc l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {clamp of vfl in power-down, keeps m1rc off} 1130 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1170 -30 2 0 {name=l27 lab=vfl}
+C {devices/lab_pin.sym} 1130 0 0 0 {name=l28 lab=pd}
+C {devices/lab_pin.sym} 1170 30 2 0 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 1170 0 2 0 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=M1Rc l=2u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.85p as=0.85p pd=6.36u ps=6.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {floor input, as m1ra and m1rb together, carries the replica current once both inputs fall below vfl} 1480 -250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 -330 2 0 {name=l31 lab=x}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l32 lab=vfl}
+C {devices/lab_pin.sym} 1520 -270 2 0 {name=l33 lab=csr}
+C {devices/lab_pin.sym} 1520 -300 2 0 {name=l34 lab=VSS}
