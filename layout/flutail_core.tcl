@@ -144,12 +144,13 @@ set top_d1 [expr {$top_cs + 0.6}]
 set top_d2 [expr {$top_cs + 1.2}]
 set gate_p [expr {$pair_top - $pair_half - 0.7}]
 set gate_n [expr {$gate_p - 0.6}]
-set low_d1 [expr {$low_edge - 0.475}]
-set low_d2 [expr {$low_d1 - 0.6}]
-set low_cs [expr {$low_d1 - 1.2}]
-set low_csr [expr {$low_d1 - 1.8}]
-set low_x [expr {$low_d1 - 2.4}]
-set low_vss [expr {$low_d1 - 3.0}]
+set low_shield [expr {$low_edge - 0.475}]
+set low_d2 [expr {$low_shield - 0.6}]
+set low_d1 [expr {$low_shield - 1.2}]
+set low_cs [expr {$low_shield - 1.8}]
+set low_csr [expr {$low_shield - 2.4}]
+set low_x [expr {$low_shield - 3.0}]
+set low_vss [expr {$low_shield - 3.6}]
 set tail_y [expr {$low_vss - 2.525}]
 set tail_gate [expr {$tail_y - 2.7}]
 
@@ -199,7 +200,7 @@ set upper [lrange $pair_order 0 3]
 set lower [lrange $pair_order 4 7]
 set pair_x0 -7.14
 set upper_tracks [dict create cs $top_cs d1 $top_d1 d2 $top_d2]
-set lower_tracks [dict create d1 $low_d1 d2 $low_d2 cs $low_cs]
+set lower_tracks [dict create d1 $low_d1 d2 $low_d2 cs $low_shield]
 set gate_tracks [dict create inp_g $gate_p inn_g $gate_n]
 
 # the gate straps of the two rows leave their fingers on opposite sides of the
@@ -207,12 +208,17 @@ set gate_tracks [dict create inp_g $gate_p inn_g $gate_n]
 fet_row $pair_x0 $pair_top -1 $pair_width 2 [pair_gates $upper] [pair_nodes $upper] $upper_tracks $gate_tracks 0.45
 fet_row $pair_x0 $pair_bottom 1 $pair_width 2 [pair_gates $lower] [pair_nodes $lower] $lower_tracks $gate_tracks -0.45
 
-# upper drains and common source down to the lower tracks
+# upper drains and common source down to the lower tracks. d2 lies above d1
+# on the upper and on the lower tracks, so both risers have one length, and
+# the lower drain tracks run between two common-source tracks, so both see
+# the same neighbours
 foreach {x upper_y lower_y} [list $rise_d1 $top_d1 $low_d1 $rise_d2 $top_d2 $low_d2 0.0 $top_cs $low_cs] {
     riser $x $upper_y $lower_y
     reach_point $upper_y $x
     reach_point $lower_y $x
 }
+via_at via2 0.0 $low_shield
+reach_point $low_shield 0.0
 
 # tails: M0 in eight fingers around the two of M0R, dummies at the ends
 set tail_gates {tie y y y y y y y y y y tie}
