@@ -78,9 +78,17 @@ $(BUILD)/layout/flutail_core.gds: layout/flutail_core.tcl
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/flutail_core.tcl >magic.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see $(BUILD)/layout/magic.log)" >&2; exit 1; }
 
-# the project's own layout rules: LU.b, wide-metal spacing, pair centroid
-rules: $(BUILD)/layout/flutail_core.gds
+# extraction, capacitance only, as every bench simulates it
+EXTRACTED := $(BUILD)/extracted/flutail_core.spice
+
+$(EXTRACTED): $(BUILD)/layout/flutail_core.gds
+	signoff extract signoff/core.toml flutail_core
+
+# the project's own layout rules: LU.b, wide-metal spacing, pair centroid,
+# and the wiring capacitance of d1 against d2
+rules: $(BUILD)/layout/flutail_core.gds $(EXTRACTED)
 	tclsh scripts/layout_rules.tcl $<
+	tclsh scripts/drain_caps.tcl $(EXTRACTED)
 
 layout-png: $(BUILD)/layout/flutail_core.gds
 	@test -n "$(PYTHON_EXE)" || { echo "missing variable: PYTHON_EXE (a Python with the klayout module)" >&2; exit 1; }
@@ -135,3 +143,4 @@ check: netlists logic layout
 
 clean:
 	rm -rf $(BUILD)/xschem $(BUILD)/logic $(BUILD)/layout
+	rm -f $(EXTRACTED)
