@@ -5,6 +5,10 @@ namespace eval trip {
     variable reference 0.8
     variable shifted {0.65 0.9}
 
+    # the cal bench's second run of the reference ramp, at the far end of
+    # the temperature range
+    variable far_table trip_${reference}_far.txt
+
     # a solved node may wander by the simulator's voltage tolerance
     # (vntol, 1 uV by default) without the ramp turning back
     variable wander 1e-6
@@ -121,6 +125,7 @@ proc trip::main {arguments} {
     variable modes
     variable reference
     variable shifted
+    variable far_table
     set usage "usage: tclsh benches/trip.tcl [join $modes |] ?input-column output-column?"
     if {[llength $arguments] ni {1 3}} {
         error $usage
@@ -146,7 +151,9 @@ proc trip::main {arguments} {
     # figures
     if {$mode eq "offset"} {
         set trip [dict get $trips $reference]
-        return [list [figure trip_mv $trip] [figure offset_mv [expr {abs($trip)}]]]
+        set far [trip_point [file join $dir $far_table] $supply $input $output]
+        return [list [figure trip_mv $trip] [figure offset_mv [expr {abs($trip)}]] \
+            [figure temp_offset_mv [expr {abs($far)}]]]
     }
     set lines {}
     dict for {cm trip} $trips {
