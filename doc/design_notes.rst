@@ -482,3 +482,54 @@ the ready register, 55 cycles in all, while RDY rises on the 54th rising
 edge of CLK after EN (logic bench, and 5.33 us on transistors with EN 30 ns
 before an edge). The hand-over is four cycles and the ready register the
 fifth, and the table now says so.
+
+Tail gate wound up by a common-mode overload
+--------------------------------------------
+
+With both inputs below the common-mode range the replica inputs turn off,
+Iref flows through MA into y, and y winds up to within a few tens of mV of
+VDD (1.178 V at tt, 1.292 V at ff_hot in the overload bench). Only Is, 0.5
+uA, pulls it back once the inputs return, and the tail meanwhile carries
+many times its current, so the load mirror cannot hold d1 and d2. In the
+overload bench (20 mV about the trip point after 1 us at VSS, 0.2 V or VDD,
+extracted core) the worst delay was 27.9 ns at tt and 46.8 ns at ss_cold,
+but 192.8 ns at ff_hot, where OUT dropped briefly at the return from 0.2 V
+and settled on the right side only 191 ns later. With 3 mV the first
+decision takes hundreds of ns at every corner, so 20 mV shows the fault at
+one corner only.
+
+flutail_loop now holds the replica's common mode at a floor. A third
+replica input M1Rc, as wide as M1Ra and M1Rb together, sits between x and
+csr with its gate at vfl, which a 0.5 uA unit on vbd sets across a 0.3u/5u
+diode: 0.453 V at tt, 0.503 V at ss_cold and 0.405 V at ff_hot. Inside the
+common-mode range M1Rc carries 0.08 to 0.17 uA at 0.65 V and moves the tail
+current by at most 0.15 %. Below vfl it takes the replica current, and y
+stays within 15 mV of its working value (scratch DC decks with the extracted
+core). The overload bench now reads at most 32.2 ns.
+
+A first floor, M1Rc of 1.25u on a 0.3u/8u diode, left y 50 mV high at
+ff_hot, because the narrow floor input pulled csr low enough to push M0R
+towards triode. M1Rc's capacitance on x and csr and the wire on csr cost
+2.3 to 2.5 deg of loop phase margin (56.6 deg at ff_hot and 0.9 V).
+
+Values lost between the trip deck's runs
+----------------------------------------
+
+The trip deck runs the 0.8 V ramp a second time at the far end of the
+temperature range. Values made with ``let`` during the first run were gone
+after the second ``tran``, because a vector belongs to the plot of the run
+that made it. The values that the second run compares with the first are
+kept as control variables (``set``). A ``meas`` that timed rdy printed
+``name = value``, which signoff read as a figure and then reported as found
+nothing, so the rdy time is now worked out from the vectors.
+
+Drain wiring heavier on d2
+--------------------------
+
+In the drawn core d2 carried 0.77 fF more wiring than d1 (2.81 fF against
+3.58 fF, extracted), because the crossing tracks of the quad lay at
+different heights. d2 now lies above d1 on both the upper and the lower
+tracks, so both risers are 10.5 um long, and a common-source shield track
+between the lower row and the drain tracks gives each lower drain track cs
+on one side and the other drain on the other. The extraction reads 3.634 fF
+on d1 and 3.609 fF on d2. The core grew from 808.5 um2 to 832.9 um2.
