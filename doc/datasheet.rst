@@ -50,13 +50,16 @@ Pins
      - 1.08 V to 1.32 V
    * - INP, INN
      - analog in
-     - Inputs, common mode 0.65 V to 0.9 V. Open while EN is low.
+     - Inputs, any level from VSS to VDD. The figures hold for a common
+       mode of 0.65 V to 0.9 V, and OUT recovers within 50 ns when the
+       inputs return to that range. Open while EN is low.
    * - VCM
      - analog in
      - Calibration common mode, 0.8 V. Draws only switch charge.
    * - IBIAS
      - analog in
-     - Bias current, 1 uA into the pin. Clamped to VSS while EN is low.
+     - Bias current, 1 uA into the pin, through a line of up to 2 pF. May
+       turn on at the same edge as EN. Clamped to VSS while EN is low.
    * - EN
      - in
      - Enable. Low resets the logic, removes its supply, powers the analog
@@ -89,11 +92,12 @@ part that breaks them is not simulated.
    * - EN low for at least two CLK cycles after VDD is valid.
      - The flops power up at random. With EN high during the supply ramp the
        clock gate can stay shut with RDY high.
-   * - IBIAS and VCM settled before EN rises, and valid while EN is high.
-     - The start-up wait is a fixed 12 cycles. A bias that is still starting
-       when the search begins leaves a wrong code with RDY high.
-   * - IBIAS turned off only after EN falls.
-     - Same reason. The bias pin is clamped to VSS while EN is low.
+   * - VCM valid while EN is high. IBIAS on from the rising edge of EN
+       until EN falls, through a line of up to 2 pF.
+     - The start-up wait is a fixed 12 cycles. The bias block precharges
+       the IBIAS line at enable, so the bias settles within the start-up
+       time, but a current that is turned on later, or off before EN falls,
+       leaves a wrong code with RDY high.
    * - OUT is read only while RDY is high.
      - OUT is held low until the calibration ends.
 

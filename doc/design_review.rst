@@ -38,9 +38,11 @@ the first.
      - A 15 pF DAC gate line cannot fall from VDD in time on a 1 to 2.5 uA
        diode, so the first trials run with no tail or trim current.
      - blocks startup and every row after it
-     - The DAC is made of nMOS sinks with a 1.6 pF gate line fed by a 3 uA
-       diode at all times, and Iref has its own line. The boost leg was
-       tried and removed (design notes, boost leg).
+     - The DAC is made of cascoded nMOS sinks on a gate line fed by a 6 uA
+       reference at all times (about 20 pF at tt, 19.5 pF by an AC run at
+       the operating point, for 7,400 um2 of unit and diode gate), and Iref
+       has its own line. The boost leg was tried and removed (design notes,
+       boost leg).
      - startup bench, with the full DAC and a supply ramp
    * - 4
      - A trial starts from the rail left by the last decision, and a small
@@ -173,6 +175,59 @@ the first.
        IBIAS and VCM from time zero, and the pd bench turns IBIAS off only
        after EN falls.
      - pin table in README.md; func, cal, cmshift and pd benches
+   * - 20
+     - The trim's input-referred weight goes as I/gm and rises with absolute
+       temperature, while the pair's threshold mismatch does not. A code
+       found at one end of the temperature range leaves a larger residual
+       at the other: with the code found at -40 C the trip point at 85 C
+       read up to 0.95 mV over 8 samples on the tt process.
+     - holds 2 mV, can lose the 1 mV stretch in use
+     - The cal bench reads the trip point again at the far end of the
+       temperature range (85 C for tt and ss_cold, -40 C for ff_hot) with
+       the calibrated code and the sample's own mismatch, and the row
+       offset_temperature holds it to the offset limit of the
+       specification. The datasheet states it as a condition of use.
+     - cal bench (row offset_temperature, 8 samples at every corner)
+   * - 21
+     - Both inputs below the common-mode range for 1 us turn the replica
+       off, Iref winds y up to near VDD, and only Is pulls it back: the
+       first decision after the inputs return to 3 mV about the trip point
+       took 695 to 820 ns, and with 20 mV OUT was wrong for 191 ns at
+       ff_hot.
+     - a wrong output for most of a microsecond after a common-mode
+       excursion
+     - A third replica input on a floor voltage holds the replica's common
+       mode at about 0.4 V to 0.5 V, so y stays within 15 mV of its
+       working value while both inputs are low (design notes, tail gate
+       wound up by a common-mode overload). The pin table allows any input
+       level from VSS to VDD.
+     - overload bench (rows overload_delay and overload_function at every
+       corner); loop, startup and cmshift benches at ss_cold
+   * - 22
+     - IBIAS is clamped to VSS while EN is low, so each enable charges the
+       pin's line from 0 V at 1 uA. With 2 pF on the pin the start-up took
+       1.46 us at ss_cold against 1 us, and the pin rule that asked for a
+       settled bias before EN could not be kept with the clamp.
+     - blocks startup with any realistic bias line
+     - BIASFIX
+     - startup bench with 2 pF on IBIAS and the current switched on with
+       EN (row startup); the same bench with no line (startup_no_line, a
+       record)
+   * - 27
+     - Holding IBIAS at its working voltage in power-down, the other way to
+       keep the line charged, keeps the mirrors on it conducting: about 4
+       uA at ff_hot against 500 nA.
+     - blocks powerdown_current
+     - The clamp stays, and the line is precharged at enable only (finding
+       22).
+     - pd bench (row powerdown_current)
+
+Finding 18's pin rule gave way to finding 22: IBIAS may now turn on at the
+same edge as EN. Findings 20 to 22 and 27 come from a reading of the design
+as built, whose cases were then run on the project's own decks, and of its
+next plan. The other findings of that reading (the trim step with mismatch,
+the centred residual, the clock after RDY and the hysteresis pins) are not
+built yet.
 
 One finding was rejected. It counted offset_pretrim as 24 runs, but a row
 with samples and no corners runs at the typical corner alone, so it is 8

@@ -107,9 +107,9 @@ benches carry holds.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
-| INP, INN | analog in | Inputs, common mode 0.65 V to 0.9 V. Open while EN is low. |
+| INP, INN | analog in | Inputs, any level from VSS to VDD. The figures hold for a common mode of 0.65 V to 0.9 V, and OUT recovers within 50 ns when the inputs return to that range. Open while EN is low. |
 | VCM | analog in | Calibration common mode, 0.8 V. Draws only switch charge. |
-| IBIAS | analog in | Bias current, 1 uA into the pin. May be off while EN is low. |
+| IBIAS | analog in | Bias current, 1 uA into the pin, through a line of up to 2 pF. May turn on at the same edge as EN, and may be off while EN is low. Clamped to VSS while EN is low. |
 | EN | in | Enable. Low resets the logic, removes its supply, powers the analog down and forces OUT and RDY low. |
 | CLK | in | 10 MHz clock. May keep running while EN is low. |
 | OUT | out | Comparator output, low until RDY |
@@ -122,8 +122,7 @@ simulate a part that breaks them.
 | Rule | Reason |
 |---|---|
 | EN low for at least two CLK cycles after VDD is valid | The flops power up at random. With EN high during the supply ramp the clock gate can stay shut with RDY high. |
-| IBIAS and VCM settled before EN rises and valid while EN is high | The start-up wait is a fixed 12 cycles. A bias that is still starting when the search begins leaves a wrong code with RDY high. |
-| IBIAS turned off only after EN falls | Same reason; the bias pin is clamped to VSS while EN is low. |
+| VCM valid while EN is high, and IBIAS on from the rising edge of EN until EN falls | The start-up wait is a fixed 12 cycles. The bias block precharges the IBIAS line at enable, so the bias settles within the start-up time, but a current that is turned on later, or off before EN falls, leaves a wrong code with RDY high. |
 
 ## Operation
 
