@@ -144,3 +144,77 @@ C {devices/lab_pin.sym} 550 260 0 0 {name=l70 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 700 230 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l71 lab=vcas}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l72 lab=VSS}
+T {line precharge} 2600 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 -300 0 0 {name=Mst3 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {threshold stack, gates at vss so the channel is ready at en} 2630 -250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2670 -330 2 0 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 2630 -300 0 0 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 2670 -270 2 0 {name=l79 lab=stack2}
+C {devices/lab_pin.sym} 2670 -300 2 0 {name=l80 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 -150 0 0 {name=Mst2 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {threshold stack} 2630 -100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2670 -180 2 0 {name=l81 lab=stack2}
+C {devices/lab_pin.sym} 2630 -150 0 0 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 2670 -120 2 0 {name=l83 lab=stack1}
+C {devices/lab_pin.sym} 2670 -150 2 0 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 0 0 0 {name=Mst1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {threshold stack, 0.3 to 0.6 ua} 2630 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2670 -30 2 0 {name=l85 lab=stack1}
+C {devices/lab_pin.sym} 2630 0 0 0 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 2670 30 2 0 {name=l87 lab=stack0}
+C {devices/lab_pin.sym} 2670 0 2 0 {name=l88 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2650 150 0 0 {name=Msw l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {switch, long to spread the stack charge over 10 ns} 2630 200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2670 120 2 0 {name=l89 lab=stack0}
+C {devices/lab_pin.sym} 2630 150 0 0 {name=l90 lab=pd}
+C {devices/lab_pin.sym} 2670 180 2 0 {name=l91 lab=follow}
+C {devices/lab_pin.sym} 2670 150 2 0 {name=l92 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 -300 0 0 {name=Mrf l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {replica of the follower} 2930 -250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2970 -330 2 0 {name=l93 lab=follow}
+C {devices/lab_pin.sym} 2930 -300 0 0 {name=l94 lab=follow}
+C {devices/lab_pin.sym} 2970 -270 2 0 {name=l95 lab=replica}
+C {devices/lab_pin.sym} 2970 -300 2 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 -150 0 0 {name=Mrd l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {half of the ibias diode} 2930 -100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2970 -180 2 0 {name=l97 lab=replica}
+C {devices/lab_pin.sym} 2930 -150 0 0 {name=l98 lab=replica}
+C {devices/lab_pin.sym} 2970 -120 2 0 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 2970 -150 2 0 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 0 0 0 {name=Msn l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {copy of the ibias diode, turns the follower off above the threshold} 2930 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2970 -30 2 0 {name=l101 lab=follow}
+C {devices/lab_pin.sym} 2930 0 0 0 {name=l102 lab=IBIAS}
+C {devices/lab_pin.sym} 2970 30 2 0 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 2970 0 2 0 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 150 0 0 {name=Mcf l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {clamp} 2930 200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2970 120 2 0 {name=l105 lab=follow}
+C {devices/lab_pin.sym} 2930 150 0 0 {name=l106 lab=pd}
+C {devices/lab_pin.sym} 2970 180 2 0 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 2970 150 2 0 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -300 0 0 {name=Men l=0.5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {off in power-down, else the follower leaks 50 na} 3230 -250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3270 -330 2 0 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} 3230 -300 0 0 {name=l110 lab=pd}
+C {devices/lab_pin.sym} 3270 -270 2 0 {name=l111 lab=boost}
+C {devices/lab_pin.sym} 3270 -300 2 0 {name=l112 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3250 -150 0 0 {name=Mfo l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=5.36u ps=5.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {follower, four replicas, brings the line near its working voltage} 3230 -100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3270 -180 2 0 {name=l113 lab=boost}
+C {devices/lab_pin.sym} 3230 -150 0 0 {name=l114 lab=follow}
+C {devices/lab_pin.sym} 3270 -120 2 0 {name=l115 lab=IBIAS}
+C {devices/lab_pin.sym} 3270 -150 2 0 {name=l116 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 850 230 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 850 200 0 0 {name=l117 lab=follow}
+C {devices/lab_pin.sym} 850 260 0 0 {name=l118 lab=VSS}
