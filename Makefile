@@ -115,7 +115,7 @@ records: netlists layout
 CROSSINGS := ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs
 
 crossings: netlists layout
-	signoff sim signoff/crossings/flutail_crossings.toml loop startup trim delay cal cmshift \
+	signoff sim signoff/crossings/flutail_crossings.toml loop startup trim delay cal cmshift overload \
 	    --corner $(CROSSINGS) --samples 0 -j 3 --out $(BUILD)/crossings
 
 # the kit's OpenROAD flow on flutail_ctrl, as the flow bench runs it

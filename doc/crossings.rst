@@ -48,12 +48,14 @@ Results
 
 The figures were made on 2026-12-26 by ``make crossings``, which runs::
 
-    signoff sim signoff/crossings/flutail_crossings.toml loop startup trim delay cal cmshift \
+    signoff sim signoff/crossings/flutail_crossings.toml loop startup trim delay cal cmshift overload \
         --corner ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs --samples 0 -j 3 --out build/crossings
 
 The core's layout key was in force, so flutail_core was simulated from its
 extracted layout (capacitance only) and every other block from its schematic.
-The run took 1100 s of CPU on three cores.
+The run took about 9 minutes of wall time with three runs at once, while
+other simulations shared the machine. The start-up bench carries 2 pF on
+IBIAS and switches the bias current on with EN.
 
 .. list-table::
    :header-rows: 1
@@ -66,16 +68,16 @@ The run took 1100 s of CPU on three cores.
      - ff_hot_wcs
    * - loop phase margin, worst of 0.65, 0.8 and 0.9 V (deg)
      - at least 45
-     - 64.2
-     - 61.5
-     - 60.6
-     - 64.9
+     - 61.0
+     - 58.0
+     - 56.8
+     - 61.6
    * - start-up, EN to tail and trim currents within 2 % (us)
      - at most 1
-     - 0.67
-     - 0.59
-     - 0.73
-     - 0.47
+     - 0.83
+     - 0.61
+     - 0.82
+     - 0.43
    * - tail and replica current (uA)
      -
      - 27.9
@@ -115,7 +117,7 @@ The run took 1100 s of CPU on three cores.
    * - delay, worst of three common modes and codes (ns)
      - at most 50
      - 25.7
-     - 19.8
+     - 19.7
      - 24.2
      - 27.7
    * - offset shift over common mode (mV)
@@ -123,7 +125,7 @@ The run took 1100 s of CPU on three cores.
      - 0.173
      - 0.010
      - 0.047
-     - 0.010
+     - 0.011
    * - trip point after the played search, no mismatch (mV)
      -
      - 0.003
@@ -136,6 +138,25 @@ The run took 1100 s of CPU on three cores.
      - 63
      - 64
      - 63
+   * - trip point with that code at the far end of the temperature range,
+       no mismatch, magnitude (mV)
+     - at most 2
+     - 0.072
+     - 0.263
+     - 0.003
+     - 0.110
+   * - delay after 1 us of common-mode overload, worst of eight cases (ns)
+     - at most 50
+     - 27.0
+     - 23.5
+     - 25.0
+     - 32.4
+   * - wrong outputs after the overload cases
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
 Every row holds at every crossing. The trim window is narrowest at
 ss_cold_bcs and ff_cold (range 23.7 and 23.9 mV) and widest in step at
@@ -143,5 +164,8 @@ ff_hot_wcs (0.60 mV), the same as at the corners ss_cold and ff_hot, because
 the unit current is a fixed share of the tail and the step follows the pair's
 gm/I alone. Passives do not enter the DC paths of the trim and start-up
 benches, so ss_cold_bcs reads as ss_cold there. They move the loop, whose
-margin is lowest with bcs capacitors (60.6 deg at ss_cold_bcs against
-66.3 deg at ss_cold), where the compensation capacitor is smallest.
+margin is lowest with bcs capacitors (56.8 deg at ss_cold_bcs against
+64.1 deg at ss_cold), where the compensation capacitor is smallest. The slow
+process at 85 C has the slowest start-up (0.83 us), because the IBIAS line
+and the DAC's gate line charge from currents that the low supply and the
+slow devices keep small.
