@@ -165,7 +165,5 @@ the unit current is a fixed share of the tail and the step follows the pair's
 gm/I alone. Passives do not enter the DC paths of the trim and start-up
 benches, so ss_cold_bcs reads as ss_cold there. They move the loop, whose
 margin is lowest with bcs capacitors (56.8 deg at ss_cold_bcs against
-64.1 deg at ss_cold), where the compensation capacitor is smallest. The slow
-process at 85 C has the slowest start-up (0.83 us), because the IBIAS line
-and the DAC's gate line charge from currents that the low supply and the
-slow devices keep small.
+64.1 deg at ss_cold), where the compensation capacitor is smallest. The slowest
+start-up is that of the slow process at 85 C and 1.08 V (0.83 us).
