@@ -533,3 +533,56 @@ tracks, so both risers are 10.5 um long, and a common-source shield track
 between the lower row and the drain tracks gives each lower drain track cs
 on one side and the other drain on the other. The extraction reads 3.634 fF
 on d1 and 3.609 fF on d2. The core grew from 808.5 um2 to 832.9 um2.
+
+Bias line charged from 0 V at every enable
+------------------------------------------
+
+IBIAS is clamped to VSS while EN is low, so each enable charged the pin's
+line from 0 V at 1 uA, about 0.5 us per pF. With 2 pF on the pin the
+start-up bench read 1.46 us at ss_cold against its 1 us limit. Holding the
+pin at its working voltage instead keeps every mirror on it conducting
+(about 4 uA at ff_hot), so the clamp stays and flutail_bias precharges the
+line at enable.
+
+The precharge is an nMOS source follower (Mfo) from VDD into IBIAS. Its gate
+node, follow, is fed by a stack of three long pMOS with their gates at VSS
+(0.38, 0.48 and 0.59 uA at ss_cold, tt and ff_hot) and sits on a replica of
+the follower over half of the IBIAS diode, so the follower drives the line
+towards a level just below its working voltage, and its current falls as
+the line comes close, whatever the line's capacitance. Msn, a copy of the
+IBIAS diode on follow, takes the stack current once the diode's current
+passes 0.31 to 0.60 of its working value, follow drops to 21 to 46 mV, and
+the follower is off. The pin's own current does the rest. At the end of the
+start-up bench the follower carries 0.3 nA at ff_hot. The stack current
+flows from VDD through Msn while EN is high and adds 0.48 uA at tt. The
+start-up bench with 2 pF and the current switched on with EN reads 0.648,
+0.820 and 0.425 us at tt, ss_cold and ff_hot, and 0.585, 0.719 and 0.440 us
+with no line (startup_no_line, extracted core).
+
+Three earlier forms failed. A boost current cut by a fast comparator
+stopped only once the comparator had swung, so the line overshot 59 mV at
+tt and 119 mV at ff_hot with 2 pF, and 131 and 223 mV with no line, where
+the pin has about 0.1 pF of its own. A boost mirrored from the difference
+of a threshold and a copy of the diode's current, with a gain of 16, was
+held on above the threshold by the mirror's subthreshold current: 0.3 uA
+kept flowing into IBIAS at ff_hot, which sat 18 mV high. In the present
+form a short switch between the stack and follow dumped the stack's channel
+charge into the follower's gate (0.67 V against 0.28 V settled at ff_hot),
+and the line overshot 41 mV with 2 pF and 109 mV with none. The switch Msw
+is now 5 um long, which spreads the charge over about 10 ns (3 mV and 21.5
+mV). In power-down the follower leaked 52 nA into the clamped pin at ff_hot
+until Men, a pMOS off in power-down, was placed in series with it (0.7 nA).
+
+The power-down bench at ff_hot reads 412.2 nA with the precharge alone
+against 388.1 nA before, and 416.1 nA with the common-mode floor as well.
+About 6.5 nA is the precharge's own steady leakage, 4.8 nA of it gate
+leakage in the stack. The first entry draws about 22 nA more, which decays
+from 425 nA to 410 nA between 0.4 us and 1.2 us after EN falls and is not
+seen in the analog-only decks. Its cause was not traced.
+
+The power-down deck at ff_hot stopped with "timestep too small" at 9.294 us
+(node xclk_buffer.net1, the bench's clock buffer) with 2 fF of wire load on
+follow. It runs through with 2.5 fF, and also with 2 fF and a 150 ps step
+limit (412.1 nA, 18 % more CPU). 2.5 fF is as much an estimate as 2 fF, and
+the stop is of the kind described under whole-circuit runs stop at logic
+events, so a later change to any block can bring it back.

@@ -209,7 +209,12 @@ the first.
        1.46 us at ss_cold against 1 us, and the pin rule that asked for a
        settled bias before EN could not be kept with the clamp.
      - blocks startup with any realistic bias line
-     - BIASFIX
+     - The clamp stays (finding 27). flutail_bias precharges the line at
+       enable with a source follower that a copy of the IBIAS diode turns
+       off once the diode's current passes about half its working value,
+       so no current flows into the pin afterwards (design notes, bias line
+       charged from 0 V at every enable). The pin rule now lets the current
+       turn on at the same edge as EN.
      - startup bench with 2 pF on IBIAS and the current switched on with
        EN (row startup); the same bench with no line (startup_no_line, a
        record)
