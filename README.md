@@ -164,7 +164,7 @@ that names it.
 |---|---|
 | `make sim` | installs missing packages, builds the netlists, the logic and the core's layout, and runs the function bench at tt through `signoff sim` |
 | `make layout` | draws flutail_core with Magic into build/layout/flutail_core.gds |
-| `make rules` | measures LU.b, the wide-metal spacing and the pair's centroid on the core's GDS |
+| `make rules` | measures LU.b, the wide-metal spacing and the pair's centroid on the core's GDS, and the wiring capacitance of d1 and d2 on its extraction |
 | `make test` | installs missing packages and runs the project's own tests (tests/all.tcl) |
 | `make crossings` | runs the short benches at the crossings (doc/crossings.rst), outside CI |
 | `make search-codes` | runs the logic's search and the played one with three mismatch samples at tt and writes doc/search_codes.txt, outside CI |
@@ -189,8 +189,8 @@ drawn core), runs `make rules` and `make test`, and prints signoff/pending.
 | rtl/ | flutail_ctrl in SystemVerilog |
 | model/ | flutail_model, the real-number model of the analog blocks, and flutail, the IP's pins around the always-on logic, flutail_ctrl and the model |
 | flow/ | the configuration, constraints and timing script of the OpenROAD flow |
-| scripts/ | synthesis (synth.tcl), the writer of the logic's SPICE netlist (logic_spice.tcl), the layout rules (layout_rules.tcl), the table of search codes (search_codes.tcl), the flow's runner and report reader (flow.tcl, flow_figures.tcl) and the records (records.tcl) |
-| benches/ | ngspice decks, the model bench and the logic bench with their testbenches, the played search that the trip and hand-over decks include, the split-ground blocks that the start-up, trim and model decks include, and the routines that read the decks' output (table.tcl holds their shared reader) |
+| scripts/ | synthesis (synth.tcl), the writer of the logic's SPICE netlist (logic_spice.tcl), the layout rules (layout_rules.tcl), the reader of the drain capacitances (drain_caps.tcl), the table of search codes (search_codes.tcl), the flow's runner and report reader (flow.tcl, flow_figures.tcl) and the records (records.tcl) |
+| benches/ | ngspice decks, the model bench and the logic bench with their testbenches, the played search that the trip, hand-over and overload decks include, the start-up deck that the start-up benches with and without a line include, the split-ground blocks that the start-up, trim and model decks include, and the routines that read the decks' output (table.tcl holds their shared reader) |
 | signoff/ | the configurations, the locked limits, the pending list, the crossings in signoff/crossings/ and the datasheet's runs in signoff/datasheet/ |
 | tests/ | tests of the routines, the scripts and the netlist writer, their cases, and the planted faults |
 | doc/ | datasheet with its plots and their script (plot_datasheet.tcl), design notes, design review, crossings, records, the recorded search codes, the layout's picture and its script |
