@@ -126,6 +126,8 @@ flow: tools
 # from the last signoff run and from the records
 datasheet-runs: netlists layout
 	signoff sim signoff/datasheet/flutail_datasheet.toml tail_cm --corner ss_cold,ff_hot -j 2 --out $(BUILD)/datasheet
+	signoff sim signoff/datasheet/flutail_datasheet.toml startup_no_line --corner tt,ss_cold,ff_hot -j 3 \
+	    --out $(BUILD)/datasheet_startup
 
 datasheet-plots:
 	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot (Debian package gnuplot-nox)" >&2; exit 1; }

@@ -6,7 +6,7 @@ module logic_reset_tb;
 
   real inp = 0.7985;
   real inn = 0.8015;
-  real vcm = 0.8;
+  real vcm = 0.0;
   real ibias = 0.0;
   logic en;
   logic clk = 1'b0;
@@ -47,10 +47,12 @@ module logic_reset_tb;
     watching = 1'b1;
   end
 
-  // bias current on at the enable edge, as the pin rules allow
+  // bias current and calibration common mode on at the enable edge, as the
+  // pin rules allow
   task automatic enable(input realtime at);
     #(at - $realtime);
     ibias = 1e-6;
+    vcm = 0.8;
     en = 1'b1;
   endtask
 
@@ -59,6 +61,7 @@ module logic_reset_tb;
     en = 1'b0;
     #50;
     ibias = 0.0;
+    vcm = 0.0;
   endtask
 
   // a whole calibration, a second that EN ends in its search, and a third

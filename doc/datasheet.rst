@@ -55,7 +55,8 @@ Pins
        inputs return to that range. Open while EN is low.
    * - VCM
      - analog in
-     - Calibration common mode, 0.8 V. Draws only switch charge.
+     - Calibration common mode, 0.8 V. Draws only switch charge. May turn
+       on at the same edge as EN.
    * - IBIAS
      - analog in
      - Bias current, 1 uA into the pin, through a line of up to 2 pF. May
@@ -92,11 +93,11 @@ part that breaks them is not simulated.
    * - EN low for at least two CLK cycles after VDD is valid.
      - The flops power up at random. With EN high during the supply ramp the
        clock gate can stay shut with RDY high.
-   * - VCM valid while EN is high. IBIAS on from the rising edge of EN
-       until EN falls, through a line of up to 2 pF.
+   * - IBIAS and VCM on from the rising edge of EN until EN falls, IBIAS
+       through a line of up to 2 pF.
      - The start-up wait is a fixed 12 cycles. The bias block precharges
        the IBIAS line at enable, so the bias settles within the start-up
-       time, but a current that is turned on later, or off before EN falls,
+       time, but a bias that is turned on later, or off before EN falls,
        leaves a wrong code with RDY high.
    * - OUT is read only while RDY is high.
      - OUT is held low until the calibration ends.
@@ -379,9 +380,9 @@ conductance go and the capacitance of d2 (cd2_low below balance, cd2_high
 above it), between the levels vlow and vhigh that d2 reaches at -20 mV and
 +20 mV, and reset by eq. Stage 2 and the restorer are a threshold at balance
 with the delays delay_rise and delay_fall, and OUT is gated by RDY. While EN
-is high, cmp and OUT go unknown when VCM leaves 0.75 V to 0.85 V, or when
-IBIAS lies outside 0.5 uA to 1.5 uA from 1 us after EN rises, the start-up
-time within which the bias block brings up a current that turns on with EN.
+is high, cmp and OUT go unknown when IBIAS lies outside 0.5 uA to 1.5 uA
+or VCM outside 0.75 V to 0.85 V from 1 us after EN rises. Both may turn on
+with EN, and the bias block brings the bias up within that start-up time.
 
 The parameters are read from a file given by +flutail_params=FILE (one
 "name value" line each, SI units, delays in ns), and +flutail_offset=VOLTS

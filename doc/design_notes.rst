@@ -573,6 +573,14 @@ is now 5 um long, which spreads the charge over about 10 ns (3 mV and 21.5
 mV). In power-down the follower leaked 52 nA into the clamped pin at ff_hot
 until Men, a pMOS off in power-down, was placed in series with it (0.7 nA).
 
+The function deck at tt was run once by hand with 2 pF on IBIAS and with
+the bias current and VCM both switched on at the edge of EN (a copy of the
+deck that signoff writes, after the merge of the floor and the precharge,
+extracted core). It found code 63, as with both applied from time zero,
+made no wrong decision of 12, and RDY rose at 5.33 us. The pin rule now
+lets both turn on with EN, and the model checks them only from 1 us after
+EN rises.
+
 The power-down bench at ff_hot reads 412.2 nA with the precharge alone
 against 388.1 nA before, and 416.1 nA with the common-mode floor as well.
 About 6.5 nA is the precharge's own steady leakage, 4.8 nA of it gate

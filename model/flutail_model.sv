@@ -35,8 +35,7 @@ module flutail_model #(
   real vd, target, icharge, vinf, cd2;
   logic above = 1'b0;
   logic known;
-  logic vcm_ok;
-  logic current_ok;
+  logic bias_ok;
   realtime crossed = 0.0;
   realtime enabled_at = 0.0;
 
@@ -75,11 +74,10 @@ module flutail_model #(
       $fatal(1, "flutail_model: parameters out of range");
   end
 
-  // pin rules: calibration common mode valid while enabled, bias current
-  // from the enable on, settled within the start-up time of 1 us
-  assign vcm_ok = vcm > 0.75 && vcm < 0.85;
-  assign current_ok = ibias > 0.5e-6 && ibias < 1.5e-6;
-  assign known = !$isunknown({en, cal, eq, trim, rdy}) && (!en || vcm_ok);
+  // pin rules: bias current and calibration common mode may turn on with
+  // EN, and must be valid from the end of the start-up time of 1 us
+  assign bias_ok = ibias > 0.5e-6 && ibias < 1.5e-6 && vcm > 0.75 && vcm < 0.85;
+  assign known = !$isunknown({en, cal, eq, trim, rdy});
 
   always @(posedge en) enabled_at = $realtime;
 
@@ -110,7 +108,7 @@ module flutail_model #(
       above = d2 > 0.0;
       crossed = $realtime;
     end
-    if (!known || (en === 1'b1 && !current_ok && $realtime - enabled_at >= 1000.0)) begin
+    if (!known || (en === 1'b1 && !bias_ok && $realtime - enabled_at >= 1000.0)) begin
       cmp = 1'bx;
     end else if (en !== 1'b1) begin
       cmp = 1'b0;

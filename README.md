@@ -108,7 +108,7 @@ benches carry holds.
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | INP, INN | analog in | Inputs, any level from VSS to VDD. The figures hold for a common mode of 0.65 V to 0.9 V, and OUT recovers within 50 ns when the inputs return to that range. Open while EN is low. |
-| VCM | analog in | Calibration common mode, 0.8 V. Draws only switch charge. |
+| VCM | analog in | Calibration common mode, 0.8 V. Draws only switch charge. May turn on at the same edge as EN. |
 | IBIAS | analog in | Bias current, 1 uA into the pin, through a line of up to 2 pF. May turn on at the same edge as EN, and may be off while EN is low. Clamped to VSS while EN is low. |
 | EN | in | Enable. Low resets the logic, removes its supply, powers the analog down and forces OUT and RDY low. |
 | CLK | in | 10 MHz clock. May keep running while EN is low. |
@@ -122,7 +122,7 @@ simulate a part that breaks them.
 | Rule | Reason |
 |---|---|
 | EN low for at least two CLK cycles after VDD is valid | The flops power up at random. With EN high during the supply ramp the clock gate can stay shut with RDY high. |
-| VCM valid while EN is high, and IBIAS on from the rising edge of EN until EN falls | The start-up wait is a fixed 12 cycles. The bias block precharges the IBIAS line at enable, so the bias settles within the start-up time, but a current that is turned on later, or off before EN falls, leaves a wrong code with RDY high. |
+| IBIAS and VCM on from the rising edge of EN until EN falls, IBIAS through a line of up to 2 pF | The start-up wait is a fixed 12 cycles. The bias block precharges the IBIAS line at enable, so the bias settles within the start-up time, but a bias that is turned on later, or off before EN falls, leaves a wrong code with RDY high. |
 
 ## Operation
 
@@ -171,7 +171,7 @@ that names it.
 | `make layout-png` | draws doc/flutail_core.png from the core's GDS |
 | `make flow` | runs the kit's OpenROAD flow on flutail_ctrl into build/flow, as the flow bench does |
 | `make records` | runs calibration on the model over 1000 offsets at each corner (doc/records.rst), outside CI |
-| `make datasheet-runs` | runs the tail current against common mode for the datasheet, outside CI |
+| `make datasheet-runs` | runs the tail current against common mode for the datasheet, and the start-up with no line on IBIAS, outside CI |
 | `make datasheet-plots` | draws the datasheet's plots from the last `signoff run` of flutail.toml, the datasheet runs and the records |
 
 `make check` runs `signoff run signoff/flutail.toml` whole, and `.ci/run` is
