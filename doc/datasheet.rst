@@ -106,7 +106,8 @@ Operation
 ---------
 
 EN high turns on the logic's supply header, the bias and the replica loop at
-once. The clock gate passes CLK, and the reset synchroniser releases
+once, and the bias block precharges the IBIAS line to just below its working
+voltage, after which the pin's current alone holds it. The clock gate passes CLK, and the reset synchroniser releases
 flutail_ctrl two cycles later with cal high, so the pair's gates sit at VCM.
 After a start-up wait of 12 cycles the search runs seven trials of five
 cycles each from the most significant bit, starting at code 64. In the first
@@ -153,6 +154,12 @@ The search ends at the highest code whose trip point lies below zero, so the
 calibrated trip point lies up to one trim step below zero, on one side only,
 and not within half a step of zero.
 
+After calibration the inputs may go anywhere from VSS to VDD. With both
+inputs below about 0.4 V to 0.5 V the replica's inputs turn off, and a third
+replica input on a floor voltage (vfl, 0.41 V to 0.50 V over the corners)
+takes over, so the tail gate stays within 15 mV of its working value and
+OUT settles within 50 ns once the inputs return to the common-mode range.
+
 .. figure:: datasheet_calibration.png
 
    Calibration on transistors at tt: the trim code and cmp from EN to RDY
@@ -189,9 +196,8 @@ mode 0.8 V, OUT loaded by one sg13g2_inv_1 input and 20 fF, inputs through
      - 85 C
      - bcs
 
-The figures below come from the CI job (``.ci/run``) on clean clones of
-commits 6ec42d9, 3900891 and bf049cb on 2026-12-26, which gave the same
-figures.
+The figures below come from the CI job (``.ci/run``) on a clean clone of
+commit 4aaf908 on 2026-12-26.
 Each figure names its source: *extracted* is
 every block on transistors with flutail_core from its extracted layout
 (Magic, capacitance only) and the other blocks from their schematics with
@@ -213,14 +219,22 @@ and the largest of a mismatch set (8 samples).
    * - Offset after calibration
      - 8 mismatch samples
      - 2 mV max
-     - 0.001 to 0.46 mV
-     - 0.02 to 0.31 mV
-     - 0.03 to 0.44 mV
+     - 0.04 to 0.49 mV
+     - 0.02 to 0.35 mV
+     - 0.12 to 0.50 mV
+     - extracted
+   * - Offset after calibration, at the far end of the temperature range
+     - 8 mismatch samples, code found at the corner's temperature, read at
+       85 C (tt, ss_cold) or -40 C (ff_hot)
+     - 2 mV max
+     - 0.15 to 0.87 mV
+     - 0.08 to 1.07 mV
+     - 0.05 to 0.70 mV
      - extracted
    * - Offset before trim
      - 8 mismatch samples
      - none
-     - 0.03 to 1.51 mV
+     - 0.07 to 3.17 mV
      -
      -
      - extracted
@@ -234,9 +248,9 @@ and the largest of a mismatch set (8 samples).
    * - Offset shift after calibration
      - common mode 0.65 V to 0.9 V against 0.8 V
      - 2 mV max
-     - 0.011 mV
+     - 0.009 mV
      - 0.046 mV
-     - 0.010 mV
+     - 0.011 mV
      - extracted
    * - Trim range, input-referred
      - least of both directions
@@ -274,6 +288,21 @@ and the largest of a mismatch set (8 samples).
      - 7.0 ns
      - 8.1 ns
      - extracted
+   * - Propagation delay after overload
+     - 1 us at VSS, 0.2 V or VDD (one input or both), then 20 mV about the
+       trip point at 0.8 V, worst of eight cases
+     - 50 ns max
+     - 27.9 ns
+     - 25.1 ns
+     - 32.2 ns
+     - extracted
+   * - Wrong outputs after overload
+     - same eight cases, 0.49 us after the return
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
    * - Wrong decisions after calibration
      - 12 decisions of 3 mV and 20 mV at 0.65 V, 0.8 V and 0.9 V
      - 0
@@ -291,7 +320,7 @@ and the largest of a mismatch set (8 samples).
    * - Active supply current
      - after calibration
      - 80 uA max
-     - 56.9 uA
+     - 58.0 uA
      -
      -
      - extracted
@@ -300,39 +329,52 @@ and the largest of a mismatch set (8 samples).
      - 500 nA max at ff_hot
      -
      -
-     - 388.1 nA
+     - 416.1 nA
      - extracted
    * - Replica loop phase margin
      - worst of 0.65 V, 0.8 V and 0.9 V
      - 45 deg min
-     - 63.2 deg
-     - 66.4 deg
-     - 59.1 deg
+     - 59.7 deg
+     - 63.1 deg
+     - 55.5 deg
      - extracted
    * - Start-up
-     - EN to tail and trim currents within 2 %
+     - EN to tail and trim currents within 2 %, 2 pF on IBIAS, bias current
+       on with EN
      - 1 us max
-     - 0.61 us
-     - 0.73 us
-     - 0.47 us
+     - 0.65 us
+     - 0.82 us
+     - 0.43 us
+     - extracted
+   * - Start-up
+     - same, no line on IBIAS (``make datasheet-runs``)
+     - 1 us max
+     - 0.59 us
+     - 0.72 us
+     - 0.44 us
      - extracted
    * - Model delay
      - 20 mV step about the trip point at 0.8 V, code 64, worse edge
      - 50 ns max
      - 19.35 ns
      - 16.05 ns
-     - 22.55 ns
+     - 22.45 ns
      - model
    * - Model delay against transistors
      - same step, larger error of both edges
      - 10 % max
-     - 5.3 %
-     - 7.7 %
-     - 4.3 %
+     - 5.5 %
+     - 8.0 %
+     - 4.5 %
      - model, extracted
 
 The stretch row, an offset after calibration of at most 1 mV, holds at every
-corner on transistors and on the model. The offset rows on transistors are
+corner on transistors and on the model. The offset after calibration holds
+at the temperature at which the part was calibrated. Calibrated at one end
+of the temperature range and used at the other, it stays within the 2 mV
+limit but reaches 1.07 mV (ss_cold, calibrated at -40 C and read at 85 C),
+so an application that needs 1 mV should calibrate again, with EN low and
+then high, after a large change of temperature. The offset rows on transistors are
 judged on the 8 samples of a fixed seed, and the model's records on 1000
 offsets drawn from the sigma of those samples (the root mean square of their
 magnitudes). The crossings of process, supply, temperature and passives that
@@ -425,9 +467,9 @@ its block decks. The defaults are the tt values below.
      - 3.10 ns
      - 3.06 ns
    * - delay_rise, delay_fall
-     - 4.39 ns, 4.19 ns
-     - 4.39 ns, 4.07 ns
-     - 4.60 ns, 4.51 ns
+     - 4.35 ns, 4.12 ns
+     - 4.35 ns, 4.01 ns
+     - 4.56 ns, 4.42 ns
 
 gm_lag contains the 10 kOhm source impedance of the benches at each input,
 and a chip simulation with another source impedance should change it.
@@ -474,11 +516,16 @@ flutail_core (input pair, tails, replica and common-gate stage) is drawn by
 layout/flutail_core.tcl for Magic. The pair is a cross-coupled quad of four
 2.5 um fingers per device with a dummy at each end of every row, the tails
 are interdigitated, and the common-gate pMOS sits in its own n-well tied to
-x. The core measures 808.5 um2, with no error in the kit's DRC deck and an
-LVS match. The project's own script reads 9.54 um for the farthest N+ area
-from a substrate tie (LU.b, 20 um max), no wide-metal spacing violation, and
-no offset between the centroids of the pair's halves. The other blocks are
-schematics.
+x. d1 and d2 are wired as mirror images, d2 above d1 on the tracks above and
+below the quad, with a common-source track shielding the lower drain tracks
+from the pair, so that their wiring capacitance reads 3.634 fF and 3.609 fF
+in the extraction. The replica's common source is a port (csr), where the
+floor input of flutail_loop joins the replica. The core measures 832.9 um2,
+with no error in the kit's DRC deck and an LVS match. The project's own
+scripts read 9.85 um for the farthest N+ area from a substrate tie (LU.b,
+20 um max), no wide-metal spacing violation, no offset between the
+centroids of the pair's halves, and 0.025 fF between the drains' wiring
+capacitance (0.1 fF max). The other blocks are schematics.
 
 .. figure:: flutail_core.png
 

@@ -32,8 +32,7 @@ other blocks are schematics.
 
 The datasheet (doc/datasheet.rst) describes the IP for its users, with every
 figure, its plots and the model's parameters. The figures below come from the
-CI job (`.ci/run`) on clean clones of commits 6ec42d9, 3900891 and bf049cb
-on 2026-12-26, which gave the same figures.
+CI job (`.ci/run`) on a clean clone of commit 4aaf908 on 2026-12-26.
 flutail_core is simulated from its extracted layout (Magic, capacitance only)
 in every bench, and every other block from its schematic (leaf cells
 netlisted by xschem, with junction areas and estimated wire loads). Figures
@@ -43,17 +42,17 @@ from the model say so.
 |---|---|---|---|---|
 | function_typ, function (wrong decisions of 12) | 0 | 0 | 0 | 0 |
 | enable_to_ready | at most 8 us | 5.33 us | 5.33 us | 5.33 us |
-| active_current | at most 80 uA at tt | 56.9 uA | | |
-| offset_cal, offset_cal_stretch (8 samples) | at most 2 mV, 1 mV | 0.001 to 0.46 mV | 0.02 to 0.31 mV | 0.03 to 0.44 mV |
-| offset_pretrim (8 samples, reported) | none | 0.03 to 1.51 mV | | |
-| cm_shift | at most 2 mV | 0.011 mV | 0.046 mV | 0.010 mV |
+| active_current | at most 80 uA at tt | 58.0 uA | | |
+| offset_cal, offset_cal_stretch (8 samples) | at most 2 mV, 1 mV | 0.04 to 0.49 mV | 0.02 to 0.35 mV | 0.12 to 0.50 mV |
+| offset_pretrim (8 samples, reported) | none | 0.07 to 3.17 mV | | |
+| cm_shift | at most 2 mV | 0.009 mV | 0.046 mV | 0.011 mV |
 | trim_range | at least 20 mV | 29.8 mV | 23.7 mV | 37.1 mV |
 | trim_step | at most 0.7 mV | 0.48 mV | 0.40 mV | 0.60 mV |
 | delay (worst of 0.65, 0.8 and 0.9 V, codes 0, 64, 127) | at most 50 ns | 25.7 ns | 24.3 ns | 27.6 ns |
-| powerdown_current (worst of both entries) | at most 500 nA at ff_hot | | | 388.1 nA |
-| loop_stability (worst of 0.65, 0.8 and 0.9 V) | at least 45 deg | 63.2 deg | 66.4 deg | 59.1 deg |
-| startup | at most 1 us | 0.61 us | 0.73 us | 0.47 us |
-| model_delay (model against transistors, larger error of both edges) | within 10 % | 5.3 % | 7.7 % | 4.3 % |
+| powerdown_current (worst of both entries) | at most 500 nA at ff_hot | | | 416.1 nA |
+| loop_stability (worst of 0.65, 0.8 and 0.9 V) | at least 45 deg | 59.7 deg | 63.1 deg | 55.5 deg |
+| startup (2 pF on IBIAS, bias current on with EN) | at most 1 us | 0.65 us | 0.82 us | 0.43 us |
+| model_delay (model against transistors, larger error of both edges) | within 10 % | 5.5 % | 8.0 % | 4.5 % |
 | logic_bench, logic_reset (Icarus, RTL and netlist, around the model) | 0 | 0, 0 | | |
 | flow_setup, flow_hold (routed, slow and fast Liberty, 5 % derate) | slack 0 or more | 4.70 ns, 0.124 ns | | |
 | flow_route (routing, antenna, slew, capacitance, fanout) | 0 violations | 0 | | |
@@ -65,20 +64,30 @@ Rows of the project's own, from the same run:
 | trim_slope (trip point at code 127 less that at code 0) | above 0 | 60.1 mV | 47.8 mV | 74.8 mV |
 | handover_function (wrong outputs after a hand-over with 250 mV, either sign) | 0 | 0 | 0 | 0 |
 | handover_delay (inputs 250 mV apart, 0.65 V and 0.9 V) | at most 50 ns | 7.4 ns | 7.0 ns | 8.1 ns |
-| model_delay_limit (the model's delay, worse edge, model) | at most 50 ns | 19.35 ns | 16.05 ns | 22.55 ns |
+| offset_temperature (8 samples, trip point at the far end of the temperature range with the code found at the corner) | at most 2 mV | 0.15 to 0.87 mV | 0.08 to 1.07 mV | 0.05 to 0.70 mV |
+| overload_delay (1 us at VSS, 0.2 V or VDD, one input or both, back to 20 mV about the trip point) | at most 50 ns | 27.9 ns | 25.1 ns | 32.2 ns |
+| overload_function (wrong outputs after the eight overload cases) | 0 | 0 | 0 | 0 |
+| model_delay_limit (the model's delay, worse edge, model) | at most 50 ns | 19.35 ns | 16.05 ns | 22.45 ns |
 
 The drawn core passes its own configuration (signoff/core.toml) in the same
 run with SIGNOFF PASS: no error in the kit's DRC deck, an LVS match, an area
-of 808.5 um2, and a loop phase margin of at least 59.1 deg on the extracted
-core. The project's layout rules read 9.54 um for the farthest N+ area from
-a substrate tie (LU.b, at most 20 um), no wide-metal spacing violation, and
-no offset between the centroids of the pair's halves.
+of 832.9 um2, and the loop phase margin on the extracted core. The project's
+layout rules read 9.85 um for the farthest N+ area from a substrate tie
+(LU.b, at most 20 um), no wide-metal spacing violation, no offset between the
+centroids of the pair's halves, and a wiring capacitance of 3.634 fF on d1
+and 3.609 fF on d2 (at most 0.1 fF apart) in the extraction.
+
+With no line on IBIAS (`make datasheet-runs`, outside CI, on the same
+circuits) the start-up reads 0.59, 0.72 and 0.44 us at tt, ss_cold and
+ff_hot. The function deck at tt, run once by hand with 2 pF on IBIAS and
+with the bias current and VCM both switched on at the edge of EN, found the
+same code (63) with no wrong decision and RDY at 5.33 us.
 
 | Planted fault | Slip | Caught by |
 |---|---|---|
-| trim_polarity | trim steering swapped between d1 and d2 | trim_slope reads -47.8 to -74.8 mV |
+| trim_polarity | trim steering swapped between d1 and d2, in the generator and the schematic | trim_slope reads -47.8 to -74.8 mV |
 | pair_centroid | pair fingers placed A A B B | the project's layout rules (pair centroid offset) |
-| weak_iref | Iref device in flutail_loop drawn as one finger of eleven | model_delay_limit reads 111.6 to 146.4 ns |
+| weak_iref | Iref device in flutail_loop drawn as one finger of eleven | model_delay_limit reads 111.4 to 146.3 ns |
 | sar_keep_bit | the search keeps every trial bit whatever cmp says | logic_bench reads 56 failures |
 
 The model's calibration over 1000 offsets at each corner (`make records`,
@@ -95,8 +104,9 @@ ss_cold, the codes that the played search reaches without mismatch. With
 three mismatch samples at tt the two searches end at the same codes (61, 61
 and 65, doc/search_codes.txt, by `make search-codes`).
 
-With mismatch (8 samples at tt) the largest trim step is 0.50 to 0.70 mV,
-against 0.48 mV without it. The row trim_step is judged without mismatch, and
+With mismatch (8 samples at tt, in a run before the floor and the precharge
+added devices and so changed the mismatch draws) the largest trim step is
+0.50 to 0.70 mV, against 0.48 mV without it. The row trim_step is judged without mismatch, and
 the calibrated offsets above include the larger steps. The crossings of
 process, supply, temperature and passives that the three corners leave out
 are in doc/crossings.rst (`make crossings`), where every row that their
@@ -127,7 +137,8 @@ simulate a part that breaks them.
 ## Operation
 
 EN high turns on the logic's supply header, the bias and the replica loop at
-once. The clock gate passes CLK, and the reset synchroniser releases
+once, and the bias block precharges the IBIAS line to just below its working
+voltage, after which the pin's current alone holds it. The clock gate passes CLK, and the reset synchroniser releases
 flutail_ctrl two cycles later with cal high, so the pair's gates sit at VCM.
 After a start-up wait of 12 cycles the search runs seven trials of five cycles
 each from the most significant bit, starting at code 64. In the first cycle of
@@ -198,16 +209,18 @@ drawn core), runs `make rules` and `make test`, and prints signoff/pending.
 ## Simulation time
 
 CPU time of one run of each bench on one thread at tt (pd at ff_hot), measured
-on 2026-12-26 with `/usr/bin/time signoff sim signoff/flutail.toml BENCH
+on 2026-12-26 before the common-mode floor and the bias line's precharge
+were added (cal, cmshift and overload after them) with `/usr/bin/time signoff sim signoff/flutail.toml BENCH
 --corner tt --samples 0` on the extracted core, while other simulations ran
 on the same machine, so the figures may read up to about 10 % high.
 
 | Bench | Simulated | CPU time |
 |---|---|---|
 | loop | AC at three common modes | 4.1 s |
-| startup | 5 us, analog only | 11.8 s |
-| cal, cmshift (one deck) | 7 trials of 310 ns and 7.46 us, analog only | 27.6 s |
+| startup | 5 us, analog only, 2 pF on IBIAS | 11.8 s |
+| cal, cmshift (one deck) | 7 trials of 310 ns, 7.46 us, and 2.86 us at the far end of the temperature range, analog only | 33.1 s, 34.9 s |
 | handover | 7 trials of 310 ns and twice 2 us, analog only | 20.5 s |
+| overload | 7 trials of 310 ns and 12.7 us, analog only | 39.1 s |
 | delay | 3 us at each common mode, analog only | 102.5 s |
 | trim | DC search over the codes, then the currents and gm at code 64, analog only | 131.4 s |
 | func | 8.4 us, logic on transistors, step at most 200 ps | 1024 s |
@@ -216,19 +229,20 @@ on the same machine, so the figures may read up to about 10 % high.
 | logic | 24 calibrations of the model with the logic in Icarus and two reset runs, no corner | 5.7 s |
 | flow | the kit's OpenROAD flow on flutail_ctrl and two timing sessions, no corner | 117 s |
 
-A whole `signoff run signoff/flutail.toml` makes 65 runs, about 7100 s of
+A whole `signoff run signoff/flutail.toml` makes 68 runs, about 7400 s of
 CPU by the table above. The faults add three trim runs (trim_polarity, about
 390 s), three model runs (weak_iref) and one logic run (sar_keep_bit). The
 logic decks keep their 200 ps step limit, which costs 1.7 times their CPU
 (design notes, whole-circuit runs stop at logic events).
 
-A whole `.ci/run` on a clean clone of commit bf049cb, with an empty HOME,
-took 1518 s of wall time and 7556 s of CPU (user and system, by
-`/usr/bin/time`) on 8 cores on 2026-12-26 (earlier runs of 6ec42d9 and
-3900891 took 1428 s and 7266 s, and 1557 s and 7900 s), within the 30 minutes and 2.5 CPU-hours that CI aims at.
-It ended with exit status 0: SIGNOFF PASS for core.toml and for
-flutail.toml, with every row met, the four planted faults caught (three in
-flutail.toml, pair_centroid in core.toml), the layout rules clean, 229 of
-the project's 229 tests passed, and nothing on the pending list. pd at ff_hot is the longest run, and signoff starts it first. On a
-machine with 2 cores the same work would take about an hour, by the CPU
+A whole `.ci/run` on a clean clone of commit 4aaf908, with an empty HOME,
+took 1671 s of wall time and 8264 s of CPU (user and system, by
+`/usr/bin/time`) on 8 cores on 2026-12-26, within the 30 minutes and 2.5
+CPU-hours that CI aims at, while two hand-run simulations shared the
+machine for part of it. It ended with exit status 0: SIGNOFF PASS for
+core.toml and for flutail.toml, with every row met, the four planted faults
+caught (three in flutail.toml, pair_centroid in core.toml), the layout rules
+clean, 240 of the project's 240 tests passed, and nothing on the pending
+list. pd at ff_hot is the longest run, and signoff starts it first. On a
+machine with 2 cores the same work would take about 70 minutes, by the CPU
 time.
