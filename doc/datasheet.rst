@@ -157,8 +157,10 @@ and not within half a step of zero.
 After calibration the inputs may go anywhere from VSS to VDD. With both
 inputs below about 0.4 V to 0.5 V the replica's inputs turn off, and a third
 replica input on a floor voltage (vfl, 0.41 V to 0.50 V over the corners)
-takes over, so the tail gate stays within 15 mV of its working value and
-OUT settles within 50 ns once the inputs return to the common-mode range.
+takes over, so the tail gate stays within 15 mV of its working value (DC
+sweeps of the loop with the extracted core, design notes) and OUT settles
+within 50 ns once the inputs return to the common-mode range (overload
+bench, below).
 
 .. figure:: datasheet_calibration.png
 
