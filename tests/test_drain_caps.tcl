@@ -30,7 +30,7 @@ set problems {}
 if {$status != 1} {
     lappend problems "exit $status, expected 1"
 }
-foreach pattern {{d1_cap_ff = 2\.811[56]} {d2_cap_ff = 3\.578[45]} {drain_cap_difference_ff = 0\.766[89]} {violation: d1 and d2 differ by 0\.766[89] fF}} {
+foreach pattern {{d1_cap_ff = 3\.3200} {d2_cap_ff = 4\.1200} {drain_cap_difference_ff = 0\.8000} {violation: d1 and d2 differ by 0\.8000 fF}} {
     if {![regexp -line -- $pattern $output]} {
         lappend problems "no \"$pattern\" in: $output"
     }
