@@ -241,11 +241,11 @@ and the largest of a mismatch set (8 samples).
      -
      - extracted
    * - Offset after calibration
-     - 1000 offsets, sigma 0.92 mV, worst
+     - 1000 offsets, sigma 1.61 mV, worst
      - 2 mV max
-     - 0.475 mV
-     - 0.379 mV
-     - 0.593 mV
+     - 0.476 mV
+     - 0.378 mV
+     - 0.594 mV
      - model
    * - Offset shift after calibration
      - common mode 0.65 V to 0.9 V against 0.8 V
@@ -387,9 +387,10 @@ Curves
 ------
 
 The plots are drawn by doc/plot_datasheet.tcl (``make datasheet-plots``)
-from the CI run of 6ec42d9, except the tail current, which comes from
-``make datasheet-runs`` on the circuits of the same commit, and the offsets,
-which come from the records on the model.
+from the CI run of 4aaf908, except the tail current, which comes from
+``make datasheet-runs`` on the circuits of commit 1a97f87 (the same as those
+of 4aaf908), and the offsets, which come from the records on the model of
+that commit.
 
 .. figure:: datasheet_trim.png
 

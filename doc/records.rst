@@ -25,16 +25,17 @@ offset_mv, code, residual_mv) for the datasheet's plots, and the summary to
 build/records/summary.txt. Neither is committed.
 
 The results below are from the three steps run on 2026-12-26 on the circuits,
-decks and model of commit 6ec42d9, with steps 2 and 3 run a second time,
-after a change to the script's line reader alone, with the same results.
-Every calibration reached RDY, and no case is left out.
+decks and model of commit 1a97f87, after the common-mode floor and the bias
+line's precharge were added. Their devices changed the mismatch draws of the
+trim bench, so the drawn offsets and their sigma differ from the earlier
+records. Every calibration reached RDY, and no case is left out.
 
 Drawn offsets
 -------------
 
-The eight pre-trim offsets of the trim bench read 0.03, 0.89, 0.93, 0.95,
-0.63, 1.51, 0.73 and 1.01 mV. They are magnitudes, so their root mean square,
-0.921 mV, is taken as the sigma.
+The eight pre-trim offsets of the trim bench read 0.93, 3.17, 0.21, 2.67,
+1.33, 0.07, 0.39 and 0.85 mV. They are magnitudes, so their root mean square,
+1.610 mV, is taken as the sigma.
 
 Model parameters
 ----------------
@@ -52,8 +53,8 @@ vhigh (mV)       302.7   359.7    222.6
 iu (nA)          38.50   34.09    43.62
 offset (mV)      -0.068  -0.279   0.133
 gm_lag (ns)      3.06    3.10     3.06
-delay_rise (ns)  4.39    4.39     4.60
-delay_fall (ns)  4.19    4.07     4.51
+delay_rise (ns)  4.35    4.35     4.56
+delay_fall (ns)  4.12    4.01     4.42
 ===============  ======  =======  ======
 
 Residual offset
@@ -62,9 +63,9 @@ Residual offset
 =======  ==============  =========  =========  =========  ========
 Corner   Worst residual  Mean       Over 1 mV  Over 2 mV  Codes
 =======  ==============  =========  =========  =========  ========
-tt       -0.475 mV       -0.238 mV  0          0          58 to 68
-ss_cold  -0.379 mV       -0.194 mV  0          0          57 to 70
-ff_hot   -0.593 mV       -0.289 mV  0          0          59 to 67
+tt       -0.476 mV       -0.235 mV  0          0          55 to 72
+ss_cold  -0.378 mV       -0.190 mV  0          0          53 to 75
+ff_hot   -0.594 mV       -0.289 mV  0          0          57 to 70
 =======  ==============  =========  =========  =========  ========
 
 The search keeps the highest code whose trip point lies below the shorted
@@ -77,18 +78,18 @@ Counts of the residual in bins of 0.05 mV, by the lower edge of the bin:
 ========  ===  =======  ======
 Bin (mV)  tt   ss_cold  ff_hot
 ========  ===  =======  ======
--0.60     0    0        73
--0.55     0    0        77
--0.50     61   0        78
--0.45     97   0        71
--0.40     97   73       82
--0.35     104  154      88
--0.30     102  146      97
--0.25     131  115      81
--0.20     114  132      87
--0.15     80   128      91
--0.10     109  109      87
--0.05     105  143      88
+-0.60     0    0        79
+-0.55     0    0        70
+-0.50     48   0        95
+-0.45     98   0        77
+-0.40     111  68       85
+-0.35     107  138      58
+-0.30     115  124      80
+-0.25     95   148      88
+-0.20     115  147      87
+-0.15     93   125      91
+-0.10     117  113      103
+-0.05     101  137      87
 ========  ===  =======  ======
 
 Counts of the final code:
@@ -96,20 +97,29 @@ Counts of the final code:
 ====  ===  =======  ======
 Code  tt   ss_cold  ff_hot
 ====  ===  =======  ======
-57    0    3        0
-58    2    23       0
-59    25   40       5
-60    61   77       40
-61    116  103      112
-62    170  155      191
-63    214  162      261
-64    183  161      207
-65    126  118      134
-66    72   87       33
-67    18   44       17
-68    13   10       0
-69    0    14       0
-70    0    3        0
+53    0    7        0
+54    0    6        0
+55    7    19       0
+56    11   24       0
+57    27   32       13
+58    33   50       27
+59    63   52       48
+60    72   66       76
+61    96   79       106
+62    119  104      137
+63    115  96       151
+64    99   79       141
+65    118  97       101
+66    83   70       96
+67    63   69       60
+68    44   47       21
+69    23   46       12
+70    9    25       11
+71    13   7        0
+72    5    7        0
+73    0    10       0
+74    0    6        0
+75    0    2        0
 ====  ===  =======  ======
 
 Model step
@@ -121,7 +131,7 @@ The script runs the tt set at both steps, and all 1000 codes agree.
 Run time
 --------
 
-CPU time of each step, by ``/usr/bin/time``: the trim bench 1079 s (eight
-samples and the nominal run), the model bench 52 s for the three corners, and
-the script 267 s (282 s in a second run with the same results), of which the
-check at 0.1 ns takes about 160 s.
+CPU time of each step, by ``/usr/bin/time`` in the earlier records (not
+measured in this run): the trim bench 1079 s (eight samples and the nominal
+run), the model bench 52 s for the three corners, and the script 267 s, of
+which the check at 0.1 ns takes about 160 s.

@@ -91,8 +91,8 @@ same code (63) with no wrong decision and RDY at 5.33 us.
 | sar_keep_bit | the search keeps every trial bit whatever cmp says | logic_bench reads 56 failures |
 
 The model's calibration over 1000 offsets at each corner (`make records`,
-outside CI, doc/records.rst) leaves at most 0.475, 0.379 and 0.593 mV at tt,
-ss_cold and ff_hot, none over 1 mV.
+outside CI, doc/records.rst, on commit 1a97f87) leaves at most 0.476, 0.378
+and 0.594 mV at tt, ss_cold and ff_hot, none over 1 mV.
 
 ![flutail_core](doc/flutail_core.png)
 
