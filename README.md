@@ -101,8 +101,8 @@ the search of flutail_ctrl on flutail_analog (benches/search.inc; design
 notes, whole-circuit decks too slow for CI). The logic's own search runs on
 transistors in func, where it ends at code 63 at tt and ff_hot and 64 at
 ss_cold, the codes that the played search reaches without mismatch. With
-three mismatch samples at tt the two searches end at the same codes (61, 61
-and 65, doc/search_codes.txt, by `make search-codes`).
+three mismatch samples at tt the two searches end at the same codes (59, 65
+and 67, doc/search_codes.txt, by `make search-codes` on commit 1a97f87).
 
 With mismatch (8 samples at tt, in a run before the floor and the precharge
 added devices and so changed the mismatch draws) the largest trim step is
