@@ -32,7 +32,8 @@ other blocks are schematics.
 
 The datasheet (doc/datasheet.rst) describes the IP for its users, with every
 figure, its plots and the model's parameters. The figures below come from the
-CI job (`.ci/run`) on a clean clone of commit 4aaf908 on 2026-12-26.
+CI job (`.ci/run`) on clean clones of commits 4aaf908 and 4715731 on
+2026-12-26, which gave the same figures.
 flutail_core is simulated from its extracted layout (Magic, capacitance only)
 in every bench, and every other block from its schematic (leaf cells
 netlisted by xschem, with junction areas and estimated wire loads). Figures
@@ -235,14 +236,15 @@ CPU by the table above. The faults add three trim runs (trim_polarity, about
 logic decks keep their 200 ps step limit, which costs 1.7 times their CPU
 (design notes, whole-circuit runs stop at logic events).
 
-A whole `.ci/run` on a clean clone of commit 4aaf908, with an empty HOME,
-took 1671 s of wall time and 8264 s of CPU (user and system, by
-`/usr/bin/time`) on 8 cores on 2026-12-26, within the 30 minutes and 2.5
-CPU-hours that CI aims at, while two hand-run simulations shared the
-machine for part of it. It ended with exit status 0: SIGNOFF PASS for
+A whole `.ci/run` on a clean clone of commit 4715731, with an empty HOME and
+nothing else running, took 1729 s of wall time and 8871 s of CPU (user and
+system, by `/usr/bin/time`) on 8 cores on 2026-12-26, within the 30 minutes
+and 2.5 CPU-hours that CI aims at but with less than 5 % left on either. An
+earlier run of 4aaf908, with two hand-run simulations sharing the machine
+for part of it, took 1671 s and 8264 s. It ended with exit status 0: SIGNOFF PASS for
 core.toml and for flutail.toml, with every row met, the four planted faults
 caught (three in flutail.toml, pair_centroid in core.toml), the layout rules
 clean, 240 of the project's 240 tests passed, and nothing on the pending
 list. pd at ff_hot is the longest run, and signoff starts it first. On a
-machine with 2 cores the same work would take about 70 minutes, by the CPU
+machine with 2 cores the same work would take about 75 minutes, by the CPU
 time.
