@@ -241,8 +241,8 @@ nothing else running, took 1729 s of wall time and 8871 s of CPU (user and
 system, by `/usr/bin/time`) on 8 cores on 2026-12-26, within the 30 minutes
 and 2.5 CPU-hours that CI aims at but with less than 5 % left on either. An
 earlier run of 4aaf908, with two hand-run simulations sharing the machine
-for part of it, took 1671 s and 8264 s. It ended with exit status 0: SIGNOFF PASS for
-core.toml and for flutail.toml, with every row met, the four planted faults
+for part of it, took 1671 s and 8264 s. Both ended with exit status 0:
+SIGNOFF PASS for core.toml and for flutail.toml, with every row met, the four planted faults
 caught (three in flutail.toml, pair_centroid in core.toml), the layout rules
 clean, 240 of the project's 240 tests passed, and nothing on the pending
 list. pd at ff_hot is the longest run, and signoff starts it first. On a
