@@ -594,3 +594,13 @@ follow. It runs through with 2.5 fF, and also with 2 fF and a 150 ps step
 limit (412.1 nA, 18 % more CPU). 2.5 fF is as much an estimate as 2 fF, and
 the stop is of the kind described under whole-circuit runs stop at logic
 events, so a later change to any block can bring it back.
+
+Start-up with no line not run in CI
+-----------------------------------
+
+The start-up bench with no line on IBIAS was first added to the sign-off
+configuration as a bench that no row reads. signoff runs only the benches
+that a row uses, so the CI run of 4aaf908 listed it as not run, and no
+figure came of it. It moved to the datasheet's configuration, and ``make
+datasheet-runs`` runs it at the three corners (0.59, 0.72 and 0.44 us at tt,
+ss_cold and ff_hot).
