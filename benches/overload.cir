@@ -5,18 +5,35 @@ flutail common-mode overload bench
 VDD VDD 0 {vdd}
 VIO vio 0 {vdd}
 
-* inputs 20 mV about 0 V differential at 0.8 V, which is enough because the
-* calibrated residual is under 1 mV; INN stays at 0.8 V except where both move
 * excursions of 1 us from 0.7 us, 1.5 us apart, each returning to the other
-* side: both to VSS twice, both to 0.2 V twice, INP to VDD, INP to VSS, both
-* to VDD twice; INP alone leaves from the side that it forces
+* side, first 20 mV apart and then the same cases 3 mV apart: both to VSS
+* twice, both to 0.2 V twice, INP to VDD, INP to VSS, both to VDD twice, all
+* back to 0.8 V with INN at 0.8 V, then both to VSS twice back to 0.65 V and
+* both to VDD twice back to 0.9 V, centred on the common mode; INP alone
+* leaves from the side that it forces. The calibrated residual is under 1 mV,
+* so the returns are taken about 0 V rather than the trip point
 Vp inp_src 0 pwl(0 0.82 0.7u 0.82 0.701u 0 1.7u 0 1.701u 0.78 2.2u 0.78 2.201u 0 3.2u 0 3.201u 0.82
-+ 3.7u 0.82 3.701u 0.2 4.7u 0.2 4.701u 0.78 5.2u 0.78 5.201u 0.2 6.2u 0.2 6.201u 0.82
-+ 6.7u 0.82 6.701u {vdd} 7.7u {vdd} 7.701u 0.78 8.2u 0.78 8.201u 0 9.2u 0 9.201u 0.82
-+ 9.7u 0.82 9.701u {vdd} 10.7u {vdd} 10.701u 0.78 11.2u 0.78 11.201u {vdd} 12.2u {vdd} 12.201u 0.82)
++ 3.7u 0.82 3.701u 0.2 4.7u 0.2 4.701u 0.78 5.2u 0.78 5.201u 0.2 6.2u 0.2 6.201u 0.82 6.7u 0.82
++ 6.701u {vdd} 7.7u {vdd} 7.701u 0.78 8.2u 0.78 8.201u 0 9.2u 0 9.201u 0.82 9.7u 0.82 9.701u {vdd}
++ 10.7u {vdd} 10.701u 0.78 11.2u 0.78 11.201u {vdd} 12.2u {vdd} 12.201u 0.82 12.7u 0.82 12.701u 0
++ 13.7u 0 13.701u 0.64 14.2u 0.64 14.201u 0 15.2u 0 15.201u 0.66 15.7u 0.66 15.701u {vdd}
++ 16.7u {vdd} 16.701u 0.89 17.2u 0.89 17.201u {vdd} 18.2u {vdd} 18.201u 0.91 18.7u 0.91 18.701u 0
++ 19.7u 0 19.701u 0.797 20.2u 0.797 20.201u 0 21.2u 0 21.201u 0.803 21.7u 0.803 21.701u 0.2
++ 22.7u 0.2 22.701u 0.797 23.2u 0.797 23.201u 0.2 24.2u 0.2 24.201u 0.803 24.7u 0.803 24.701u {vdd}
++ 25.7u {vdd} 25.701u 0.797 26.2u 0.797 26.201u 0 27.2u 0 27.201u 0.803 27.7u 0.803 27.701u {vdd}
++ 28.7u {vdd} 28.701u 0.797 29.2u 0.797 29.201u {vdd} 30.2u {vdd} 30.201u 0.803 30.7u 0.803
++ 30.701u 0 31.7u 0 31.701u 0.6485 32.2u 0.6485 32.201u 0 33.2u 0 33.201u 0.6515 33.7u 0.6515
++ 33.701u {vdd} 34.7u {vdd} 34.701u 0.8985 35.2u 0.8985 35.201u {vdd} 36.2u {vdd} 36.201u 0.9015)
 Vn inn_src 0 pwl(0 0.8 0.7u 0.8 0.701u 0 1.7u 0 1.701u 0.8 2.2u 0.8 2.201u 0 3.2u 0 3.201u 0.8
-+ 3.7u 0.8 3.701u 0.2 4.7u 0.2 4.701u 0.8 5.2u 0.8 5.201u 0.2 6.2u 0.2 6.201u 0.8
-+ 9.7u 0.8 9.701u {vdd} 10.7u {vdd} 10.701u 0.8 11.2u 0.8 11.201u {vdd} 12.2u {vdd} 12.201u 0.8)
++ 3.7u 0.8 3.701u 0.2 4.7u 0.2 4.701u 0.8 5.2u 0.8 5.201u 0.2 6.2u 0.2 6.201u 0.8 9.7u 0.8
++ 9.701u {vdd} 10.7u {vdd} 10.701u 0.8 11.2u 0.8 11.201u {vdd} 12.2u {vdd} 12.201u 0.8 12.7u 0.8
++ 12.701u 0 13.7u 0 13.701u 0.66 14.2u 0.66 14.201u 0 15.2u 0 15.201u 0.64 15.7u 0.64 15.701u {vdd}
++ 16.7u {vdd} 16.701u 0.91 17.2u 0.91 17.201u {vdd} 18.2u {vdd} 18.201u 0.89 18.7u 0.89 18.701u 0
++ 19.7u 0 19.701u 0.8 20.2u 0.8 20.201u 0 21.2u 0 21.201u 0.8 21.7u 0.8 21.701u 0.2 22.7u 0.2
++ 22.701u 0.8 23.2u 0.8 23.201u 0.2 24.2u 0.2 24.201u 0.8 27.7u 0.8 27.701u {vdd} 28.7u {vdd}
++ 28.701u 0.8 29.2u 0.8 29.201u {vdd} 30.2u {vdd} 30.201u 0.8 30.7u 0.8 30.701u 0 31.7u 0
++ 31.701u 0.6515 32.2u 0.6515 32.201u 0 33.2u 0 33.201u 0.6485 33.7u 0.6485 33.701u {vdd}
++ 34.7u {vdd} 34.701u 0.9015 35.2u 0.9015 35.201u {vdd} 36.2u {vdd} 36.201u 0.8985)
 Rp inp_src INP 10k
 Rn inn_src INN 10k
 
@@ -30,67 +47,10 @@ Cout OUT 0 20f
 .include $ROOT/benches/search.inc
 
 .control
-save v(OUT) v(INP) v(INN) v(xdut.y)
-tran 1n 12.7u
-let half = $supply / 2
-let errors = 0
-let tpd_ns = 0
-
-* OUT high before the first excursion
-meas tran out_start find v(out) at=0.69u
-let errors = errors + (out_start lt half)
-
-* with both inputs out of range OUT can take either state, which depends on
-* the code, so each such excursion returns once to each side; a case whose
-* excursion already left OUT on the new side has no decision to time, and
-* every excursion needs at least one timed decision
-let timed_cases = 0
-foreach k 0 1 2 3 4 5 6 7
-  let back = 1.7005u + $k * 1.5u
-  let before = back - 1n
-  let check = back + 0.49u
-  let rising = $k - 2 * floor($k / 2)
-  meas tran out_back find v(out) at=$&before
-  let timed = (out_back gt half) ne rising
-  let timed_cases = timed_cases + timed
-
-  * last entry into the new state, so a glitch on the common-mode edge does
-  * not count; a missing one leaves settled at -1
-  let settled = -1
-  if rising > 0
-    meas tran settled when v(out)=$&half rise=last from=$&back to=$&check
-  else
-    meas tran settled when v(out)=$&half fall=last from=$&back to=$&check
-  end
-  meas tran out_end find v(out) at=$&check
-  let wrong = (out_end gt half) ne rising
-  let delay = 0
-  if settled > 0
-    let delay = settled - back
-  end
-  if settled < 0
-    if timed > 0
-      let wrong = 1
-      let delay = 1u
-    end
-  end
-  let errors = errors + wrong
-  let delay_ns = delay * 1e9
-  let tpd_ns = max(tpd_ns, delay_ns)
-  echo "case $k: delay $&delay_ns ns, timed $&timed, wrong $&wrong"
-
-  * groups: both to VSS (0, 1), to 0.2 V (2, 3), INP alone (4), (5), both to VDD (6, 7)
-  let closes = ($k eq 1) + ($k eq 3) + ($k eq 4) + ($k eq 5) + ($k eq 7)
-  if closes > 0
-    if timed_cases < 1
-      echo "case $k: no decision timed for this excursion"
-      let errors = errors + 1
-      let tpd_ns = max(tpd_ns, 1000)
-    end
-    let timed_cases = 0
-  end
-end
-meas tran y_peak max v(xdut.y) from=0.7u to=12.7u
-print errors tpd_ns
+save v(out) v(inp_src) v(inn_src) v(xdut.y)
+tran 1n 36.7u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata overload.txt v(inp_src) v(inn_src) v(out) v(xdut.y)
 .endc
 .end

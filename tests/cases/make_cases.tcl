@@ -190,3 +190,125 @@ trim_table [file join [folder trimfit_twice] trim.txt] -2.5 $up 1 {} {"5 -20.0"}
 trim_table [file join [folder trimfit_garbled] trim.txt] -2.5 $up 1 12 {"12 -2O.5"}
 trim_table [file join [folder trimfit_flat] trim.txt] 0.0 [lrepeat 127 0.0]
 write_file [file join [folder trimfit_empty] trim.txt] ""
+
+# overload: excursions from 700 ns, 1500 ns apart and 1000 ns long, with
+# 1 ns edges; a case is {inp inn back_inp back_inn held delay ?next?}, where
+# held is OUT during the excursion, delay runs from the midpoint of the return
+# to the midpoint of OUT's 2 ns edge to next (by default the side of the
+# return), and a delay with held already on that side is a glitch there and
+# back; windups are the tail gate's departures, one for each case
+proc overload_signals {cases windups {start_state 1} {end 0}} {
+    set working 0.3
+    set positive {0 0.82}
+    set negative {0 0.8}
+    set state [expr {$start_state ? $::vdd : 0.0}]
+    set output [list 0 $state]
+    set tail [list 0 $working]
+    lassign {0.82 0.8} last_positive last_negative
+    set k 0
+    foreach case $cases windup $windups {
+        lassign $case out_positive out_negative back_positive back_negative held delay next
+        set start [expr {700 + 1500 * $k}]
+        set back [expr {$start + 1000}]
+        lappend positive $start $last_positive [expr {$start + 1}] $out_positive $back $out_positive \
+            [expr {$back + 1}] $back_positive
+        lappend negative $start $last_negative [expr {$start + 1}] $out_negative $back $out_negative \
+            [expr {$back + 1}] $back_negative
+        set level [expr {$held ? $::vdd : 0.0}]
+        lappend output [expr {$start + 10}] $state [expr {$start + 12}] $level
+        set state $level
+        if {$next eq ""} {
+            set next [expr {$back_positive > $back_negative}]
+        }
+        set next [expr {$next ? $::vdd : 0.0}]
+        if {$delay ne ""} {
+            set centre [expr {$back + 0.5 + $delay}]
+            if {$next == $state} {
+                set other [expr {$::vdd - $state}]
+                lappend output [expr {$back + 1}] $state [expr {$back + 3}] $other
+                set state $other
+            }
+            lappend output [expr {$centre - 1}] $state [expr {$centre + 1}] $next
+            set state $next
+        }
+        lappend tail [expr {$start + 1}] $working [expr {$start + 500}] [expr {$working + $windup}] \
+            [expr {$back + 100}] $working
+        lassign [list $back_positive $back_negative] last_positive last_negative
+        incr k
+    }
+    if {$end == 0} {
+        set end [expr {700 + 1500 * $k}]
+    }
+    lappend positive $end $last_positive
+    lappend negative $end $last_negative
+    lappend output $end $state
+    lappend tail $end $working
+    return [lmap points [list $positive $negative $output $tail] {clip $points $end}]
+}
+
+# points up to a time, ending exactly there
+proc clip {points end} {
+    set kept {}
+    foreach {t v} $points {
+        if {$t < $end} {
+            lappend kept $t $v
+        }
+    }
+    lappend kept $end [pwl_at $points $end]
+    return $kept
+}
+
+proc overload_case {name cases windups args} {
+    write_table [file join [folder $name] overload.txt] {inp_src inn_src out xdut.y} \
+        [overload_signals $cases $windups {*}$args]
+}
+
+# both to VSS and back to 0.8 V either side, INP to VDD, both to VDD and
+# back to 0.9 V either side, at 20 mV and then at 3 mV
+proc overload_cases {delays {overrides {}}} {
+    set cases {}
+    foreach wide {0.02 0.003} {
+        lappend cases \
+            [list 0 0 [expr {0.8 - $wide}] 0.8 1] \
+            [list 0 0 [expr {0.8 + $wide}] 0.8 1] \
+            [list 1.2 0.8 [expr {0.8 - $wide}] 0.8 1] \
+            [list 1.2 1.2 [expr {0.9 - $wide / 2}] [expr {0.9 + $wide / 2}] 0] \
+            [list 1.2 1.2 [expr {0.9 + $wide / 2}] [expr {0.9 - $wide / 2}] 0]
+    }
+    set k 0
+    foreach delay $delays {
+        lset cases $k end+1 $delay
+        incr k
+    }
+    foreach {k field value} $overrides {
+        while {[llength [lindex $cases $k]] <= $field} {
+            lset cases $k end+1 ""
+        }
+        lset cases $k $field $value
+    }
+    return $cases
+}
+
+set windups {0.012 0.014 -0.002 -0.045 -0.01 0.013 0.015 -0.002 -0.04 0.03}
+overload_case overload_clean [overload_cases {12 {} 25 7 9 15 {} 40 5 31}] $windups
+overload_case overload_worst_first [overload_cases {30 {} 25 7 9 45 {} 40 5 31}] \
+    {0.06 0.014 -0.002 -0.045 -0.01 0.013 0.015 -0.002 -0.04 0.03}
+overload_case overload_worst_last [overload_cases {12 {} 25 7 33 15 {} 40 5 48}] \
+    {0.012 0.014 -0.002 -0.045 -0.01 0.013 0.015 -0.002 -0.04 -0.07}
+overload_case overload_stuck [overload_cases {12 {} {} 7 9 15 {} 40 5 31}] $windups
+overload_case overload_swapped [overload_cases {12 {} 25 7 9 15 {} 40 5 31} {3 5 5 3 6 1}] $windups
+overload_case overload_untimed [overload_cases {12 {} 25 7 9 15 {} 40 5 31} {0 4 0}] $windups
+overload_case overload_start_low [overload_cases {12 {} 25 7 9 15 {} 40 5 31}] $windups 0
+overload_case overload_short [overload_cases {12 {} 25 7 9 15 {} 40 5 31}] $windups 1 15400
+overload_case overload_truncated [overload_cases {12 {} 25 7 9 15 {} 40 5 31}] $windups 1 14500
+overload_case overload_glitch [overload_cases {12 {} 25 35 9 15 {} 40 5 31}] $windups
+overload_case overload_uneven [lrange [overload_cases {12 {} 25 7 9 15 {} 40 5 31}] 0 7] \
+    [lrange $windups 0 7]
+write_table [file join [folder overload_flat] overload.txt] {inp_src inn_src out xdut.y} \
+    {{0 0.82 2000 0.82 5000 0.82} {0 0.8 1000 0.8 5000 0.8} {0 1.2 3000 1.2 5000 1.2} {0 0.3 4000 0.3 5000 0.3}}
+write_table [file join [folder overload_no_tail] overload.txt] {inp_src inn_src out} \
+    [lrange [overload_signals [overload_cases {12 {} 25 7 9 15 {} 40 5 31}] $windups] 0 2]
+write_file [file join [folder overload_empty] overload.txt] ""
+write_table [file join [folder overload_garbled] overload.txt] {inp_src inn_src out xdut.y} \
+    [overload_signals [overload_cases {12 {} 25 7 9 15 {} 40 5 31}] $windups] \
+    {9 " 1.70100000e-06  7.80000000e-01  8.00000000e-01  1.2e+00  3.0e-01x"}
