@@ -23,8 +23,10 @@ xt4_buffer trim4 t0_src vio 0 sg13g2_buf_1
 xt5_buffer trim5 t0_src vio 0 sg13g2_buf_1
 xt6_buffer trim6 t6_src vio 0 sg13g2_buf_1
 
-* bias current on at the EN edge
-Ibias 0 IBIAS pwl(0 0 3u 0 3.001u 1u)
+* bias current at the pin rule's slowest: 20 % low, rising from 0 at the EN
+* edge over the rule's rise time
+.param ibias_final=0.8u ibias_rise=0.3u
+Ibias 0 IBIAS pwl(0 0 3u 0 {3u + ibias_rise} {ibias_final})
 
 * calibration reference and inputs
 Vcm vcm_src 0 0.8

@@ -173,6 +173,64 @@ C {devices/lab_pin.sym} 2670 120 2 0 {name=l89 lab=stack0}
 C {devices/lab_pin.sym} 2630 150 0 0 {name=l90 lab=pd}
 C {devices/lab_pin.sym} 2670 180 2 0 {name=l91 lab=follow}
 C {devices/lab_pin.sym} 2670 150 2 0 {name=l92 lab=VDD}
+T {dac line precharge} 3550 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -300 0 0 {name=Mkp l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {two fingers of the vbd diode, 1 ua at 1 ua in} 3580 -250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3620 -330 2 0 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 3580 -300 0 0 {name=l202 lab=vbd}
+C {devices/lab_pin.sym} 3620 -270 2 0 {name=l203 lab=kick}
+C {devices/lab_pin.sym} 3620 -300 2 0 {name=l204 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -150 0 0 {name=Mkr l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {replica of the follower} 3580 -100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3620 -180 2 0 {name=l205 lab=kick}
+C {devices/lab_pin.sym} 3580 -150 0 0 {name=l206 lab=kick}
+C {devices/lab_pin.sym} 3620 -120 2 0 {name=l207 lab=krep}
+C {devices/lab_pin.sym} 3620 -150 2 0 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=Mkd l=2.4u w=76.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=13.06p as=13.06p pd=87.68u ps=87.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {dac unit width at a quarter of its length and a quarter of its density, so the line stops up to 40 mv short} 3580 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3620 -30 2 0 {name=l209 lab=krep}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l210 lab=krep}
+C {devices/lab_pin.sym} 3620 30 2 0 {name=l211 lab=VSS}
+C {devices/lab_pin.sym} 3620 0 2 0 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 150 0 0 {name=Mks l=2.4u w=76.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=13.06p as=13.06p pd=87.68u ps=87.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {copy of the replica on vbt, turns the follower off at its level} 3580 200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3620 120 2 0 {name=l213 lab=kick}
+C {devices/lab_pin.sym} 3580 150 0 0 {name=l214 lab=vbt}
+C {devices/lab_pin.sym} 3620 180 2 0 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 3620 150 2 0 {name=l216 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -300 0 0 {name=Mkc l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {clamp} 3880 -250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3920 -330 2 0 {name=l217 lab=kick}
+C {devices/lab_pin.sym} 3880 -300 0 0 {name=l218 lab=pd}
+C {devices/lab_pin.sym} 3920 -270 2 0 {name=l219 lab=VSS}
+C {devices/lab_pin.sym} 3920 -300 2 0 {name=l220 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -150 0 0 {name=Mbe l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=0.68p pd=5.36u ps=5.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {off in power-down} 3880 -100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3920 -180 2 0 {name=l221 lab=VDD}
+C {devices/lab_pin.sym} 3880 -150 0 0 {name=l222 lab=pd}
+C {devices/lab_pin.sym} 3920 -120 2 0 {name=l223 lab=ksup}
+C {devices/lab_pin.sym} 3920 -150 2 0 {name=l224 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 0 0 0 {name=Mkf l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=5.36u ps=5.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {follower, four replicas, tens of ua into vbt at first} 3880 50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3920 -30 2 0 {name=l225 lab=ksup}
+C {devices/lab_pin.sym} 3880 0 0 0 {name=l226 lab=kick}
+C {devices/lab_pin.sym} 3920 30 2 0 {name=l227 lab=vbt}
+C {devices/lab_pin.sym} 3920 0 2 0 {name=l228 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3600 430 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+T {wire along the 32-finger copy} 3580 480 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3600 400 0 0 {name=l229 lab=kick}
+C {devices/lab_pin.sym} 3600 460 0 0 {name=l230 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3750 430 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+T {wire along the 32-finger replica} 3730 480 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3750 400 0 0 {name=l231 lab=krep}
+C {devices/lab_pin.sym} 3750 460 0 0 {name=l232 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2950 -300 0 0 {name=Mrf l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {replica of the follower} 2930 -250 0 0 0.2 0.2 {}
