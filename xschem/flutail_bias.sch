@@ -209,9 +209,9 @@ C {devices/lab_pin.sym} 3920 -330 2 0 {name=l217 lab=kick}
 C {devices/lab_pin.sym} 3880 -300 0 0 {name=l218 lab=pd}
 C {devices/lab_pin.sym} 3920 -270 2 0 {name=l219 lab=VSS}
 C {devices/lab_pin.sym} 3920 -300 2 0 {name=l220 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -150 0 0 {name=Mbe l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=0.68p pd=5.36u ps=5.36u
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -150 0 0 {name=Mbe l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {off in power-down} 3880 -100 0 0 0.2 0.2 {}
+T {off in power-down, long so that the follower leaks under 0.5 na at ff_hot} 3880 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3920 -180 2 0 {name=l221 lab=VDD}
 C {devices/lab_pin.sym} 3880 -150 0 0 {name=l222 lab=pd}
 C {devices/lab_pin.sym} 3920 -120 2 0 {name=l223 lab=ksup}
