@@ -25,7 +25,7 @@ xt6_buffer trim6 t6_src vio 0 sg13g2_buf_1
 
 * bias current at the pin rule's slowest: 20 % low, rising from 0 at the EN
 * edge over the rule's rise time
-.param ibias_final=0.8u ibias_rise=0.3u
+.param ibias_final=0.8u ibias_rise=0.2u
 Ibias 0 IBIAS pwl(0 0 3u 0 {3u + ibias_rise} {ibias_final})
 
 * calibration reference and inputs
