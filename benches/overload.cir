@@ -6,12 +6,12 @@ VDD VDD 0 {vdd}
 VIO vio 0 {vdd}
 
 * excursions of 1 us from 0.7 us, 1.5 us apart, each returning to the other
-* side, first 20 mV apart and then the same cases 3 mV apart: both to VSS
-* twice, both to 0.2 V twice, INP to VDD, INP to VSS, both to VDD twice, all
-* back to 0.8 V with INN at 0.8 V, then both to VSS twice back to 0.65 V and
-* both to VDD twice back to 0.9 V, centred on the common mode; INP alone
-* leaves from the side that it forces. The calibrated residual is under 1 mV,
-* so the returns are taken about 0 V rather than the trip point
+* side: both to VSS twice, both to 0.2 V twice, INP to VDD, INP to VSS and
+* both to VDD twice, back to 0.8 V with INN at 0.8 V; then both to VSS twice
+* back to 0.65 V and both to VDD twice back to 0.9 V, centred on the common
+* mode. INP alone leaves from the side that it forces. The twelve returns are
+* 20 mV apart and are then repeated 3 mV apart. The calibrated residual is
+* under 1 mV, so the returns are taken about 0 V
 Vp inp_src 0 pwl(0 0.82 0.7u 0.82 0.701u 0 1.7u 0 1.701u 0.78 2.2u 0.78 2.201u 0 3.2u 0 3.201u 0.82
 + 3.7u 0.82 3.701u 0.2 4.7u 0.2 4.701u 0.78 5.2u 0.78 5.201u 0.2 6.2u 0.2 6.201u 0.82 6.7u 0.82
 + 6.701u {vdd} 7.7u {vdd} 7.701u 0.78 8.2u 0.78 8.201u 0 9.2u 0 9.201u 0.82 9.7u 0.82 9.701u {vdd}
@@ -48,7 +48,11 @@ Cout OUT 0 20f
 
 .control
 save v(out) v(inp_src) v(inn_src) v(xdut.y)
+
+* a 2 ns step limit in place of the 1 ns print step moves the delays by
+* under 0.6 ns at tt and saves a third of the CPU time
 tran 1n 36.7u 0 2n
+
 set wr_singlescale
 set wr_vecnames
 wrdata overload.txt v(inp_src) v(inn_src) v(out) v(xdut.y)
