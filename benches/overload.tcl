@@ -14,7 +14,7 @@ namespace eval overload {
     # a decision that never comes reads as this delay, far past any limit
     variable no_decision 1e-6
 
-    # a return's input must lie this close to one of the overdrives given
+    # a return's input must lie within this fraction of an overdrive given
     variable tolerance 0.1
 
     # returns to either side of one common mode belong to one excursion
