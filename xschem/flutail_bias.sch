@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 3920 -120 2 0 {name=l223 lab=ksup}
 C {devices/lab_pin.sym} 3920 -150 2 0 {name=l224 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 0 0 0 {name=Mkf l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=5.36u ps=5.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {follower, four replicas, tens of ua into vbt at first} 3880 50 0 0 0.2 0.2 {}
+T {follower, four replicas, 12 ua peak into vbt at ss_cold} 3880 50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3920 -30 2 0 {name=l225 lab=ksup}
 C {devices/lab_pin.sym} 3880 0 0 0 {name=l226 lab=kick}
 C {devices/lab_pin.sym} 3920 30 2 0 {name=l227 lab=vbt}
