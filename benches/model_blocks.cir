@@ -35,6 +35,8 @@ echo "balance $balance" >> blocks.txt
 let load = i(vload)
 echo "load $&load" >> blocks.txt
 echo "dac $&i(vtrim)" >> blocks.txt
+let floor = v(xloop.vfl)
+echo "floor $&floor" >> blocks.txt
 destroy all
 let input = $trip - 20m
 alter vdiff dc = $&input

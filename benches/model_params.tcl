@@ -13,7 +13,10 @@ namespace eval model_params {
     variable largest_phase 0.5
 
     variable parts {0.1666667 0.5 0.8333333}
-    variable scalars {trip balance level_low level_high load dac}
+    variable scalars {trip balance level_low level_high load dac floor}
+
+    # the floor must stay below the low end of the specified common mode
+    variable common_mode_low 0.65
 }
 
 proc model_params::read_blocks {path} {
@@ -95,7 +98,8 @@ proc model_params::first_stage {raw path} {
     variable overdrive
     variable largest_phase
     variable parts
-    foreach name {trip balance level_low level_high load dac} {
+    variable common_mode_low
+    foreach name {trip balance level_low level_high load dac floor} {
         set $name [lindex [dict get $raw $name] 0]
     }
 
@@ -155,6 +159,12 @@ proc model_params::first_stage {raw path} {
             $path [expr {$vlow * 1e3}] [expr {$vhigh * 1e3}]]
     }
 
+    # common-mode floor
+    if {$floor <= 0 || $floor >= $common_mode_low} {
+        error [format "%s: floor %.1f mV lies outside 0 to %.0f mV" $path [expr {$floor * 1e3}] \
+            [expr {$common_mode_low * 1e3}]]
+    }
+
     # charge capacitance of d2 over each half of its swing, by the midpoint rule
     foreach side {low high} {
         set sum 0.0
@@ -176,7 +186,7 @@ proc model_params::first_stage {raw path} {
     set offset [expr {$trip - $itail / $gm * 0.5 * log((1 + $share) / (1 - $share))}]
     set signal [expr {$itail * tanh($gm * $overdrive / $itail)}]
     return [dict create gm $gm go $go itail $itail cd2_low $cd2_low cd2_high $cd2_high \
-        vlow $vlow vhigh $vhigh iu $iu offset $offset gm_lag [expr {$lag * 1e9}] \
+        vlow $vlow vhigh $vhigh iu $iu offset $offset gm_lag [expr {$lag * 1e9}] vfl $floor \
         trip $trip balance $balance signal $signal]
 }
 
@@ -227,7 +237,7 @@ proc model_params::stage_delays {path balance supply} {
 
 proc model_params::write {path parameters} {
     set chan [open $path w]
-    foreach name {gm go itail cd2_low cd2_high vlow vhigh iu offset gm_lag delay_rise delay_fall} {
+    foreach name {gm go itail cd2_low cd2_high vlow vhigh iu offset gm_lag delay_rise delay_fall vfl} {
         puts $chan [format "%s %.6e" $name [dict get $parameters $name]]
     }
     close $chan
@@ -249,7 +259,7 @@ proc model_params::figures {parameters} {
         gm_us gm 1e6  go_us go 1e6  itail_ua itail 1e6  iu_na iu 1e9
         cd2_low_ff cd2_low 1e15  cd2_high_ff cd2_high 1e15
         vlow_mv vlow 1e3  vhigh_mv vhigh 1e3  offset_mv offset 1e3  trip_mv trip 1e3
-        gm_lag_ns gm_lag 1  stage_rise_ns delay_rise 1  stage_fall_ns delay_fall 1
+        gm_lag_ns gm_lag 1  stage_rise_ns delay_rise 1  stage_fall_ns delay_fall 1  vfl_mv vfl 1e3
     } {
         lappend lines [format "%s = %.4f" $name [expr {[dict get $parameters $key] * $scale}]]
     }

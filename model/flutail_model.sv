@@ -29,6 +29,7 @@ module flutail_model #(
   real gm_lag     = 3.06;      // time constant of the signal current, ns
   real delay_rise = 4.39;      // stage 2 and restorer, d2 rising through balance to OUT rising, ns
   real delay_fall = 4.19;      // stage 2 and restorer, d2 falling through balance to OUT falling, ns
+  real vfl        = 0.4525;    // common-mode floor of the replica loop, V
 
   real d2 = 0.0;
   real isig = 0.0;
@@ -36,6 +37,7 @@ module flutail_model #(
   logic above = 1'b0;
   logic known;
   logic bias_ok;
+  logic floored = 1'b0;
   realtime crossed = 0.0;
   realtime enabled_at = 0.0;
 
@@ -64,13 +66,15 @@ module flutail_model #(
         else if (name == "gm_lag") gm_lag = value;
         else if (name == "delay_rise") delay_rise = value;
         else if (name == "delay_fall") delay_fall = value;
+        else if (name == "vfl") vfl = value;
         else $fatal(1, "flutail_model: unknown parameter %s in %s", name, path);
       end
       $fclose(file);
     end
     if ($value$plusargs("flutail_offset=%f", value)) offset = value;
     if (gm <= 0 || go <= 0 || itail <= 0 || cd2_low <= 0 || cd2_high <= 0 || iu <= 0
-        || vlow >= 0 || vhigh <= 0 || gm_lag < 0 || delay_rise < 0 || delay_fall < 0)
+        || vlow >= 0 || vhigh <= 0 || gm_lag < 0 || delay_rise < 0 || delay_fall < 0
+        || vfl <= 0 || vfl >= 0.8)
       $fatal(1, "flutail_model: parameters out of range");
   end
 
@@ -87,9 +91,15 @@ module flutail_model #(
     if (en !== 1'b1) begin
       d2 = 0.0;
       isig = 0.0;
+      floored = 1'b0;
     end else begin
+      // both gates below the floor: the floor input takes the tail current
+      // from the pair, and the trim current alone moves d2
+      if (cal) floored = vcm < vfl;
+      else floored = inp < vfl && inn < vfl;
+
       vd = (cal ? 0.0 : inp - inn) - offset;
-      target = itail * $tanh(gm * vd / itail);
+      target = floored ? 0.0 : itail * $tanh(gm * vd / itail);
       isig = gm_lag > 0 ? target + (isig - target) * $exp(-step_ns / gm_lag) : target;
       if (eq === 1'b1) begin
         d2 = 0.0;
@@ -112,6 +122,12 @@ module flutail_model #(
       cmp = 1'bx;
     end else if (en !== 1'b1) begin
       cmp = 1'b0;
+    end else if (floored) begin
+      // the decision then rests on the trim code, which the model does not
+      // hold for a real part, so it is unknown; the stage delay restarts at
+      // the return
+      cmp = 1'bx;
+      crossed = $realtime;
     end else if (cmp !== above && $realtime - crossed >= (above ? delay_rise : delay_fall)) begin
       cmp = above;
     end

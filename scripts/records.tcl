@@ -14,7 +14,7 @@ namespace eval records {
     variable check_step_ns 0.1
 
     variable bin_mv 0.05
-    variable names {gm go itail cd2_low cd2_high vlow vhigh iu offset gm_lag delay_rise delay_fall}
+    variable names {gm go itail cd2_low cd2_high vlow vhigh iu offset gm_lag delay_rise delay_fall vfl}
 }
 
 # the pre-trim offsets of the trim bench's mismatch samples, in mV

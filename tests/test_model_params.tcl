@@ -35,8 +35,8 @@ proc parameter_file {name folder expected} {
             lappend problems "$key = [dict get $found $key], expected $value"
         }
     }
-    if {[dict size $found] != 12} {
-        lappend problems "[dict size $found] parameters, expected 12"
+    if {[dict size $found] != 13} {
+        lappend problems "[dict size $found] parameters, expected 13"
     }
     report $name [join $problems {; }]
 }
@@ -47,18 +47,18 @@ expect model_clean [run model_params [copy model_clean] {}] {
     gm_us {200 0.001} go_us {10 0.0001} itail_ua {24.92 0.0001} iu_na {40 0.0001}
     cd2_low_ff {180 0.001} cd2_high_ff {90 0.001} vlow_mv {-300 0.001} vhigh_mv {250 0.001}
     offset_mv {0.8 0.0001} trip_mv {1 0.0001} gm_lag_ns {3.1831 0.0001}
-    stage_rise_ns {4.5 0.0001} stage_fall_ns {4.25 0.0001}
+    stage_rise_ns {4.5 0.0001} stage_fall_ns {4.25 0.0001} vfl_mv {450 0.001}
 }
 parameter_file model_clean_file model_clean {
     gm {2e-4 1e-9} go {1e-5 1e-10} itail {2.492e-5 1e-10} cd2_low {1.8e-13 1e-17} cd2_high {9e-14 1e-17}
     vlow {-0.3 1e-6} vhigh {0.25 1e-6} iu {4e-8 1e-12} offset {8e-4 1e-8} gm_lag {3.1831 1e-4}
-    delay_rise {4.5 1e-4} delay_fall {4.25 1e-4}
+    delay_rise {4.5 1e-4} delay_fall {4.25 1e-4} vfl {0.45 1e-6}
 }
 
 # twice the impedance halves gm and go; the capacitances come in the other order
 expect model_doubled [run model_params [copy model_doubled] {}] {
     gm_us {100 0.001} go_us {5 0.0001} cd2_low_ff {180 0.001} offset_mv {-2.4 0.0001}
-    gm_lag_ns {3.1831 0.0001} trip_mv {-2 0.0001}
+    gm_lag_ns {3.1831 0.0001} trip_mv {-2 0.0001} vfl_mv {412 0.001}
 }
 
 # swapped signs and edges
@@ -69,12 +69,14 @@ expect_failure model_swapped_edge [run model_params [copy model_swapped_edge] {}
 expect_failure model_one_edge [run model_params [copy model_one_edge] {}] "expected a rise and then a fall"
 expect_failure model_stuck [run model_params [copy model_stuck] {}] "does not cross"
 expect_failure model_tail [run model_params [copy model_tail] {}] "does not exceed"
+expect_failure model_floor_high [run model_params [copy model_floor_high] {}] "floor 710.0 mV lies outside"
 
 # bad input
 expect_failure model_missing [run model_params [copy delay_clean] {}] "blocks.txt: file not found"
 expect_failure model_no_stage2 [run model_params [copy model_no_stage2] {}] "stage2.txt: file not found"
 expect_failure model_empty [run model_params [copy model_empty] {}] "empty"
 expect_failure model_missing_point [run model_params [copy model_missing_point] {}] "missing admittance high 0.5"
+expect_failure model_no_floor [run model_params [copy model_no_floor] {}] "missing floor"
 expect_failure model_twice [run model_params [copy model_twice] {}] "load appears twice"
 expect_failure model_garbled [run model_params [copy model_garbled] {}] "not a number"
 expect_failure model_unknown [run model_params [copy model_unknown] {}] "unknown line: gain 20"
