@@ -20,6 +20,7 @@ namespace eval logic {
         outside_high     {+balance=129 +decisions=large}
         enable_again     {+units=19 +scenario=enable}
         clock_stop       {+balance=85.6 +scenario=clock}
+        floor            {+units=14 +scenario=floor}
     }
 
     # the kit's cell models as Icarus reads them

@@ -72,6 +72,39 @@ module logic_tb;
     end
   endtask
 
+  // both inputs ramped over 10 ns to a level, each with its own differential offset
+  task automatic move(input real plus, input real minus);
+    real plus_start, minus_start;
+    plus_start = inp;
+    minus_start = inn;
+    for (int i = 1; i <= 10; i++) begin
+      #1;
+      inp = plus_start + (plus - plus_start) * i / 10.0;
+      inn = minus_start + (minus - minus_start) * i / 10.0;
+    end
+  endtask
+
+  // 1 us with both inputs at VSS, OUT sampled every 10 ns, then back to a
+  // small input about the common mode
+  task automatic floor_excursion(input string name, input real volts);
+    int samples, known;
+    move(0.0, 0.0);
+    samples = 0;
+    known = 0;
+    repeat (100) begin
+      #10;
+      samples++;
+      if (!$isunknown(out)) known++;
+    end
+    check({name, "_unknown"}, samples == 100 && known == 0,
+          $sformatf("OUT known in %0d of %0d samples with both inputs at VSS", known, samples));
+    move(common_mode + volts / 2.0, common_mode - volts / 2.0);
+    #139;
+    check(name, out === (volts > 0.0),
+          $sformatf("OUT %b 150 ns after a return to %0.0f mV", out, volts * 1e3));
+    #50;
+  endtask
+
   task automatic decide(input string name, input real volts);
     apply(volts);
     #149;
@@ -118,6 +151,21 @@ module logic_tb;
       decide("out_large_high", large_input);
       decide("out_large_low", -large_input);
     end
+    if (scenario == "floor") begin
+      floor_excursion("floor_return_high", small_input);
+      floor_excursion("floor_return_low", -small_input);
+
+      // one input low keeps the pair on
+      move(0.0, common_mode);
+      #139;
+      check("one_input_low", out === 1'b0, $sformatf("OUT %b 150 ns after INP fell to VSS", out));
+      move(common_mode, 0.0);
+      #139;
+      check("other_input_low", out === 1'b1, $sformatf("OUT %b 150 ns after INN fell to VSS", out));
+      move(common_mode - small_input / 2.0, common_mode + small_input / 2.0);
+      #139;
+      check("one_input_return", out === 1'b0, $sformatf("OUT %b 150 ns after a return to -3 mV", out));
+    end
     check("hold", changes == 0 && rdy === 1'b1,
           $sformatf("%0d changes of TRIM or RDY after RDY, RDY %b", changes, rdy));
   endtask
@@ -129,7 +177,7 @@ module logic_tb;
     if (!$value$plusargs("decisions=%s", decisions)) decisions = "all";
     if (decisions != "all" && decisions != "large")
       $fatal(1, "logic_tb: +decisions must be all or large, not %s", decisions);
-    if (scenario != "calibrate" && scenario != "enable" && scenario != "clock")
+    if (scenario != "calibrate" && scenario != "enable" && scenario != "clock" && scenario != "floor")
       $fatal(1, "logic_tb: unknown scenario %s", scenario);
 
     // The offset is written into the model once it has read its parameters, so that each
@@ -155,7 +203,7 @@ module logic_tb;
     en = 1'b1;
 
     // case on a string is unreliable in Icarus, so the scenario is picked by comparison
-    if (scenario == "calibrate") begin
+    if (scenario == "calibrate" || scenario == "floor") begin
       calibrate(1'b1);
 
     // EN low late in the third trial, back while CLK is high
