@@ -103,12 +103,25 @@ search-codes: netlists logic layout
 	  tclsh scripts/search_codes.tcl $(BUILD)/search_codes/func/spec/func $(BUILD)/search_codes/cal/spec/cal; } >doc/search_codes.txt
 	cat doc/search_codes.txt
 
-# calibration on the model over a thousand offsets at each corner, outside ci (doc/records.rst)
+# calibration on the model over a thousand offsets at each corner, and the
+# drift after a move of temperature, outside ci (doc/records.rst)
 .PHONY: records
-records: netlists layout
+RECORDS_CONFIG := signoff/records/flutail_records.toml
+RECORDS_JOBS ?= 3
+
+# the corners of the records are typed out by their generator; a stale copy stops the run
+$(RECORDS_CONFIG): scripts/records_corners.tcl
+	@mkdir -p $(BUILD)
+	tclsh $< $(BUILD)/flutail_records.toml
+	@cmp -s $(BUILD)/flutail_records.toml $@ || { echo "$@ differs from its generator's output" >&2; exit 1; }
+	@touch $@
+
+records: netlists layout $(RECORDS_CONFIG)
+	rm -rf $(BUILD)/records
 	@mkdir -p $(BUILD)/records
-	signoff sim $(CONFIG) trim --corner tt --samples 8 -j 3 --out $(BUILD)/records/trim
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/records/model
+	signoff sim $(CONFIG) trim --corner tt --samples 8 -j $(RECORDS_JOBS) --out $(BUILD)/records/trim
+	signoff sim $(RECORDS_CONFIG) model --corner $$(tclsh scripts/records_corners.tcl --list) -j $(RECORDS_JOBS) \
+	    --out $(BUILD)/records/model
 	tclsh scripts/records.tcl $(BUILD)/records | tee $(BUILD)/records/summary.txt
 
 # corners that the specification leaves out, run outside ci (doc/crossings.rst)

@@ -1,5 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] benches table.tcl]
+source [file join $here records_corners.tcl]
 
 namespace eval records {
     variable root [file dirname $::here]
@@ -14,6 +15,10 @@ namespace eval records {
     variable check_step_ns 0.1
 
     variable bin_mv 0.05
+
+    # drift: the code found at one temperature, the trip point read at another
+    variable processes {ss tt ff}
+    variable share 0.999
     variable names {gm go itail cd2_low cd2_high vlow vhigh iu offset gm_lag delay_rise delay_fall vfl}
 }
 
@@ -66,7 +71,7 @@ proc records::parameters {path} {
         }
         dict set found [lindex $fields 0] [table::number [lindex $fields 1] "$path line $line_number"]
     }
-    foreach name {gm itail iu} {
+    foreach name {gm itail iu offset} {
         if {![dict exists $found $name]} {
             error "$path: no $name"
         }
@@ -82,6 +87,72 @@ proc records::trip {parameters offset code} {
         error "code $code draws more trim current than the tail carries"
     }
     return [expr {$offset + [dict get $parameters itail] / [dict get $parameters gm] * 0.5 * log((1 + $share) / (1 - $share))}]
+}
+
+# the code that the search ends on, decided on the model's trip points,
+# for the temperatures between the ends where the logic is not run
+proc records::search {parameters offset} {
+    set code 0
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {[trip $parameters $offset $trial] < 0} {
+            set code $trial
+        }
+    }
+    return $code
+}
+
+# least-squares slope of y on x
+proc records::slope {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "[llength $xs] and [llength $ys] values, too few or unequal for a slope"
+    }
+    set x_mean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set y_mean [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
+    }
+    if {$sxx == 0} {
+        error "all $count values of x are equal, no slope"
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# counts maps {process t_cal t_read} to {over_1mv over_2mv}; the largest
+# temperature change below which every move keeps the share of parts within
+# the limit, and the first change that breaks it, or "none"
+proc records::rule {counts limit cases share} {
+    if {![dict size $counts]} {
+        error "no temperature moves to judge"
+    }
+    set index [dict get {1 0 2 1} $limit]
+    set allowed [expr {int(floor($cases * (1.0 - $share) + 1e-9))}]
+    set worst [dict create]
+    dict for {key pair} $counts {
+        lassign $key - t_cal t_read
+        set change [expr {abs($t_read - $t_cal)}]
+        if {$change == 0} {
+            error "a move from $t_cal C to $t_read C"
+        }
+        set count [lindex $pair $index]
+        if {![dict exists $worst $change] || $count > [dict get $worst $change]} {
+            dict set worst $change $count
+        }
+    }
+    set held 0
+    set broken none
+    foreach change [lsort -real [dict keys $worst]] {
+        if {[dict get $worst $change] > $allowed} {
+            set broken $change
+            break
+        }
+        set held $change
+    }
+    return [list $held $broken]
 }
 
 # codes that the logic finds on the model, one calibration for each offset in V
@@ -151,6 +222,100 @@ proc records::histogram {values width} {
     return [lsort -stride 2 -index 0 -real $counts]
 }
 
+# each process over its temperatures: the logic calibrates at both ends,
+# the search is decided on the trip points in between, and every code is
+# read at every other temperature of the same process
+proc records::drift {folder offsets} {
+    variable processes
+    variable share
+    variable step_ns
+    set cases [llength $offsets]
+    set lines {}
+    set rows {}
+    set counts [dict create]
+    foreach process $processes {
+        set corners [records_corners::corners $process]
+        set temperatures $records_corners::temperatures
+        set ends [list [lindex $corners 0] [lindex $corners end]]
+        foreach corner $corners temperature $temperatures {
+            set parameters($temperature) [parameters [file join $folder model spec model $corner flutail_params.txt]]
+            set pretrim($temperature) [lmap offset $offsets {
+                expr {$offset + [dict get $parameters($temperature) offset]}
+            }]
+            set codes($temperature) [lmap offset $pretrim($temperature) {search $parameters($temperature) $offset}]
+            if {$corner in $ends} {
+                set found [calibrate [file join $folder drift $corner] \
+                    [file join $folder model spec model $corner flutail_params.txt] $pretrim($temperature) $step_ns]
+                set differ 0
+                foreach code $codes($temperature) other $found {
+                    incr differ [expr {$code != $other}]
+                }
+                lappend lines "$corner: $differ of $cases codes of the logic differ from the search on the trip points"
+                set codes($temperature) $found
+            }
+        }
+        foreach t_cal $temperatures {
+            foreach t_read $temperatures {
+                if {$t_cal == $t_read} {
+                    continue
+                }
+                set after [lmap offset $offsets code $codes($t_cal) {
+                    expr {[trip $parameters($t_read) [expr {$offset + [dict get $parameters($t_read) offset]}] $code] * 1e3}
+                }]
+                set summary [summary $after]
+                dict set counts [list $process $t_cal $t_read] \
+                    [list [dict get $summary over_1mv] [dict get $summary over_2mv]]
+                set end_move [expr {$t_cal in [list [lindex $temperatures 0] [lindex $temperatures end]]
+                    && $t_read in [list [lindex $temperatures 0] [lindex $temperatures end]]}]
+                if {$end_move} {
+                    set before [lmap offset $pretrim($t_cal) {expr {$offset * 1e3}}]
+                    lappend lines [format "%s %d C to %d C: worst %.4f mV, %.1f %% over 1 mV, %.1f %% over 2 mV, share of the pre-trim offset %.4f" \
+                        $process $t_cal $t_read [dict get $summary worst] \
+                        [expr {100.0 * [dict get $summary over_1mv] / $cases}] \
+                        [expr {100.0 * [dict get $summary over_2mv] / $cases}] [slope $before $after]]
+                    foreach offset $before code $codes($t_cal) value $after {
+                        lappend rows [format "%s,%d,%d,%.4f,%d,%.4f" $process $t_cal $t_read $offset $code $value]
+                    }
+                }
+            }
+        }
+        array unset parameters
+        array unset pretrim
+        array unset codes
+    }
+
+    # the largest change on the grid after which each limit holds
+    foreach limit {2 1} {
+        lassign [rule $counts $limit $cases $share] held broken
+        lappend lines [format "rule %d mV: every move of up to %s C keeps %.1f %% of parts within it, %s" \
+            $limit $held [expr {100 * $share}] \
+            [expr {$broken eq "none" ? "and no move of the grid breaks it" : "first break at $broken C"}]]
+    }
+    set changes [lsort -real -unique [lmap key [dict keys $counts] {expr {abs([lindex $key 2] - [lindex $key 1])}}]]
+    lappend lines "parts over 1 mV and over 2 mV of $cases, most of any move of each size, at [join $processes {, }]"
+    foreach change $changes {
+        set line "  $change C:"
+        foreach process $processes {
+            set worst {0 0}
+            dict for {key pair} $counts {
+                lassign $key name t_cal t_read
+                if {$name eq $process && abs($t_read - $t_cal) == $change} {
+                    set worst [list [expr {max([lindex $worst 0], [lindex $pair 0])}] \
+                        [expr {max([lindex $worst 1], [lindex $pair 1])}]]
+                }
+            }
+            append line " [join $worst /]"
+        }
+        lappend lines $line
+    }
+
+    set chan [open [file join $folder drift.csv] w]
+    puts $chan "process,t_cal,t_read,pretrim_mv,code,offset_mv"
+    puts $chan [join $rows \n]
+    close $chan
+    return $lines
+}
+
 proc records::main {arguments} {
     variable cases
     variable seed
@@ -196,6 +361,8 @@ proc records::main {arguments} {
             [dict get $summary worst] [dict get $summary over_1mv] [dict get $summary over_2mv] \
             [tcl::mathfunc::min {*}$codes] [tcl::mathfunc::max {*}$codes]]
     }
+
+    lappend lines {*}[drift $folder $offsets]
 
     # raw data for the datasheet's plots
     set chan [open [file join $folder calibration.csv] w]

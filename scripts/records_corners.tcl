@@ -55,11 +55,15 @@ proc records_corners::corners {process} {
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[llength $::argv] != 1} {
-        puts stderr "usage: tclsh scripts/records_corners.tcl FILE"
+    if {$::argv eq "--list"} {
+        # tt for the records at the specification's corners, then the drift's own
+        puts [join [concat tt {*}[lmap process {ss tt ff} {records_corners::corners $process}]] ,]
+    } elseif {[llength $::argv] == 1} {
+        set chan [open [lindex $::argv 0] w]
+        puts $chan [records_corners::text]
+        close $chan
+    } else {
+        puts stderr "usage: tclsh scripts/records_corners.tcl FILE | --list"
         exit 1
     }
-    set chan [open [lindex $::argv 0] w]
-    puts $chan [records_corners::text]
-    close $chan
 }

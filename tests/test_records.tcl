@@ -69,4 +69,85 @@ if {[catch {records::calibrate [file join $scratch three] "" {-1.1e-3 0.3e-3 2e-
 }
 fails records_calibrate_params {records::calibrate [file join $scratch bad] [file join $cases model_tb_unknown flutail_params.txt] {0} 0.5} "unknown parameter"
 
+# the search on the trip points ends where the logic does on the same offsets,
+# and at the ends of the code
+set defaults {gm 161.6e-6 itail 24.0e-6 iu 38.5e-9}
+set codes [lmap offset {-1.1e-3 0.3e-3 2e-3} {records::search $defaults $offset}]
+report records_search [expr {$codes eq {65 62 59} ? "" : "codes $codes"}]
+set codes [lmap offset {-0.1 0.1} {records::search $defaults $offset}]
+report records_search_ends [expr {$codes eq {127 0} ? "" : "codes $codes"}]
+
+# slope of the offset after a move on the offset before it
+near records_slope [records::slope {1 2 4} {-0.3 -0.8 -1.8}] -0.5 1e-9
+near records_slope_reversed [records::slope {4 2 1} {-1.8 -0.8 -0.3}] -0.5 1e-9
+fails records_slope_one {records::slope {1} {2}} "too few"
+fails records_slope_flat {records::slope {1 1} {2 3}} "no slope"
+
+# the rule stops at the first change that breaks it, whatever the order of the moves
+set counts {
+    {ss -40 -30} {0 0}  {ss -30 -40} {0 0}  {ss -40 -20} {2 0}  {ss -20 -40} {1 0}
+    {tt -40 -10} {0 0}  {tt -10 -40} {0 3}  {ff -40 0} {1 1}  {ff 0 -40} {0 0}
+}
+set reversed [lreverse $counts]
+set reversed [concat {*}[lmap {value key} $reversed {list $key $value}]]
+foreach {name table} [list records_rule $counts records_rule_reversed $reversed] {
+    set found [list [records::rule $table 1 1000 0.999] [records::rule $table 2 1000 0.999]]
+    report $name [expr {$found eq {{10 20} {20 30}} ? "" : "rule $found, expected {10 20} {20 30}"}]
+}
+set found [records::rule {{ss -40 -30} {5 0} {ss -40 -20} {0 0}} 1 1000 0.999]
+report records_rule_none [expr {$found eq {0 10} ? "" : "rule $found"}]
+fails records_rule_empty {records::rule {} 2 1000 0.999} "no temperature moves"
+fails records_rule_limit {records::rule {{ss -40 -30} {0 0}} 3 1000 0.999} "not known"
+fails records_rule_same {records::rule {{ss 10 10} {0 0}} 2 1000 0.999} "a move from 10 C to 10 C"
+
+# corners of the drift: the specification's own where one sits on the grid
+set names [records_corners::corners ss]
+report records_corners_ss [expr {[llength $names] == 14 && [lindex $names 0] eq "ss_cold" && [lindex $names 1] eq "ss_m30"
+    && [lindex $names end] eq "ss_p85" ? "" : $names}]
+set names [records_corners::corners ff]
+report records_corners_ff [expr {[lindex $names 0] eq "ff_m40" && [lindex $names 5] eq "ff_p10" && [lindex $names end] eq "ff_hot" ? "" : $names}]
+set text [records_corners::text]
+report records_corners_text [expr {[regexp -all {\[\[corner\]\]} $text] == 40 && ![string match *ss_cold* $text]
+    && [string match "*name = \"tt_m40\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = -40\n*" $text] ? "" : "unexpected corners"}]
+
+# drift over parameter files whose weight iu / gm goes as absolute temperature,
+# with a step fine enough that the residual stays under 0.03 mV; calibrated at
+# -40 C and read at 85 C a part keeps 1 - 358.15 / 233.15 of its offset, and
+# 2.5 mV keeps 0.90 mV after a rise from -10 C to 85 C but 1.07 mV after one
+# from -40 C to 60 C
+set drift_folder [file join $scratch drift]
+foreach process $records::processes {
+    foreach corner [records_corners::corners $process] temperature $records_corners::temperatures {
+        set dir [file join $drift_folder model spec model $corner]
+        file mkdir $dir
+        set chan [open [file join $dir flutail_params.txt] w]
+        puts $chan "gm [expr {2e-4 * 300.0 / ($temperature + 273.15)}]\nitail 25e-6\niu 5e-9\noffset 0"
+        close $chan
+    }
+}
+if {[catch {records::drift $drift_folder {-2.5e-3 1.5e-3}} lines]} {
+    report records_drift $lines
+} else {
+    set problems {}
+    if {[llength [lsearch -all -regexp $lines {: 0 of 2 codes of the logic differ}]] != 6} {
+        lappend problems "the logic and the search differ: [join [lsearch -all -inline $lines *differ*] {; }]"
+    }
+    foreach {move expected} {"ss -40 C to 85 C" -0.5361 "tt 85 C to -40 C" 0.3490} {
+        set line [lsearch -inline $lines "$move:*"]
+        if {![regexp {share of the pre-trim offset (\S+)$} $line -> value] || abs($value - $expected) > 0.02} {
+            lappend problems "$move: $line, expected a share of $expected"
+        }
+    }
+    set line [lsearch -inline $lines "rule 1 mV:*"]
+    if {![regexp {up to (\S+) C .* first break at (\S+) C} $line -> held broken] || $held != 95 || $broken != 100} {
+        lappend problems "rule: $line, expected 95 C and a break at 100 C"
+    }
+    set line [lsearch -inline $lines "rule 2 mV:*"]
+    if {![regexp {up to 125 C .* no move of the grid breaks it} $line]} {
+        lappend problems "rule: $line, expected 125 C and no break"
+    }
+    report records_drift [join $problems {; }]
+}
+fails records_drift_missing {records::drift [file join $scratch nothing] {1e-3 2e-3}} "file not found"
+
 exit [expr {$failures > 0}]
