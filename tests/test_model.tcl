@@ -63,6 +63,7 @@ expect_step model_tb_lag {11.16 12.16}
 expect_step model_tb_low_side {8.98 16.91}
 expect_step_failure model_tb_unknown "unknown parameter gout"
 expect_step_failure model_tb_garbled "unreadable line"
+expect_step_failure model_tb_floor "parameters out of range"
 expect_step_failure model_tb_missing "cannot read"
 
 # the larger error of the two edges, in both orders
