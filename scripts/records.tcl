@@ -16,9 +16,13 @@ namespace eval records {
 
     variable bin_mv 0.05
 
-    # drift: the code found at one temperature, the trip point read at another
+    # drift: the code found at one temperature, the trip point read at another.
+    # The rule's tail of 0.1 % is judged on a wider draw, where 99.9 % leaves
+    # ten parts rather than one, with the codes of the search on the trip points.
     variable processes {ss tt ff}
     variable share 0.999
+    variable wide_cases 10000
+    variable wide_seed 11
     variable names {gm go itail cd2_low cd2_high vlow vhigh iu offset gm_lag delay_rise delay_fall vfl}
 }
 
@@ -222,15 +226,16 @@ proc records::histogram {values width} {
     return [lsort -stride 2 -index 0 -real $counts]
 }
 
-# each process over its temperatures: the logic calibrates at both ends,
-# the search is decided on the trip points in between, and every code is
+# each process over its temperatures: the search is decided on the trip
+# points, the logic calibrates at both ends when asked, and every code is
 # read at every other temperature of the same process
-proc records::drift {folder offsets} {
+proc records::drift {folder offsets name logic} {
     variable processes
     variable share
     variable step_ns
     set cases [llength $offsets]
-    set lines {}
+    set lines [list [format "drift over %d offsets (%s), codes of the %s" $cases $name \
+        [expr {$logic ? "logic at both ends and of the search between them" : "search at every temperature"}]]]
     set rows {}
     set counts [dict create]
     foreach process $processes {
@@ -243,7 +248,7 @@ proc records::drift {folder offsets} {
                 expr {$offset + [dict get $parameters($temperature) offset]}
             }]
             set codes($temperature) [lmap offset $pretrim($temperature) {search $parameters($temperature) $offset}]
-            if {$corner in $ends} {
+            if {$logic && $corner in $ends} {
                 set found [calibrate [file join $folder drift $corner] \
                     [file join $folder model spec model $corner flutail_params.txt] $pretrim($temperature) $step_ns]
                 set differ 0
@@ -309,7 +314,7 @@ proc records::drift {folder offsets} {
         lappend lines $line
     }
 
-    set chan [open [file join $folder drift.csv] w]
+    set chan [open [file join $folder drift_$name.csv] w]
     puts $chan "process,t_cal,t_read,pretrim_mv,code,offset_mv"
     puts $chan [join $rows \n]
     close $chan
@@ -319,6 +324,8 @@ proc records::drift {folder offsets} {
 proc records::main {arguments} {
     variable cases
     variable seed
+    variable wide_cases
+    variable wide_seed
     variable corners
     variable step_ns
     variable check_step_ns
@@ -362,7 +369,8 @@ proc records::main {arguments} {
             [tcl::mathfunc::min {*}$codes] [tcl::mathfunc::max {*}$codes]]
     }
 
-    lappend lines {*}[drift $folder $offsets]
+    lappend lines {*}[drift $folder $offsets records 1]
+    lappend lines {*}[drift $folder [draw $wide_cases [expr {$sigma_mv * 1e-3}] $wide_seed] wide 0]
 
     # raw data for the datasheet's plots
     set chan [open [file join $folder calibration.csv] w]

@@ -125,7 +125,7 @@ foreach process $records::processes {
         close $chan
     }
 }
-if {[catch {records::drift $drift_folder {-2.5e-3 1.5e-3}} lines]} {
+if {[catch {records::drift $drift_folder {-2.5e-3 1.5e-3} test 1} lines]} {
     report records_drift $lines
 } else {
     set problems {}
@@ -148,6 +148,22 @@ if {[catch {records::drift $drift_folder {-2.5e-3 1.5e-3}} lines]} {
     }
     report records_drift [join $problems {; }]
 }
-fails records_drift_missing {records::drift [file join $scratch nothing] {1e-3 2e-3}} "file not found"
+if {[catch {records::drift $drift_folder {1.5e-3 -2.5e-3} reversed 0} other]} {
+    report records_drift_search $other
+} else {
+    set problems {}
+    if {[llength [lsearch -all $other *differ*]]} {
+        lappend problems "the logic ran"
+    }
+    foreach prefix {"ss -40 C to 85 C:" "tt 85 C to -40 C:" "rule 1 mV:" "rule 2 mV:"} {
+        set ours [lsearch -inline $lines "$prefix*"]
+        set theirs [lsearch -inline $other "$prefix*"]
+        if {$ours ne $theirs} {
+            lappend problems "\"$ours\" against \"$theirs\" with the offsets reversed and no logic"
+        }
+    }
+    report records_drift_search [join $problems {; }]
+}
+fails records_drift_missing {records::drift [file join $scratch nothing] {1e-3 2e-3} missing 0} "file not found"
 
 exit [expr {$failures > 0}]
