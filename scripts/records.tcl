@@ -303,8 +303,8 @@ proc records::drift {folder offsets name logic} {
         foreach process $processes {
             set worst {0 0}
             dict for {key pair} $counts {
-                lassign $key name t_cal t_read
-                if {$name eq $process && abs($t_read - $t_cal) == $change} {
+                lassign $key moved t_cal t_read
+                if {$moved eq $process && abs($t_read - $t_cal) == $change} {
                     set worst [list [expr {max([lindex $worst 0], [lindex $pair 0])}] \
                         [expr {max([lindex $worst 1], [lindex $pair 1])}]]
                 }

@@ -138,6 +138,10 @@ if {[catch {records::drift $drift_folder {-2.5e-3 1.5e-3} test 1} lines]} {
             lappend problems "$move: $line, expected a share of $expected"
         }
     }
+    set path [file join $drift_folder drift_test.csv]
+    if {![file exists $path] || [llength [split [string trim [table::text $path]] \n]] != 13} {
+        lappend problems "$path does not hold a header and the 12 rows of the moves between the ends"
+    }
     set line [lsearch -inline $lines "rule 1 mV:*"]
     if {![regexp {up to (\S+) C .* first break at (\S+) C} $line -> held broken] || $held != 95 || $broken != 100} {
         lappend problems "rule: $line, expected 95 C and a break at 100 C"
