@@ -371,17 +371,91 @@ and the largest of a mismatch set (8 samples).
      - model, extracted
 
 The stretch row, an offset after calibration of at most 1 mV, holds at every
-corner on transistors and on the model. The offset after calibration holds
-at the temperature at which the part was calibrated. Calibrated at one end
-of the temperature range and used at the other, it stays within the 2 mV
-limit but reaches 1.07 mV (ss_cold, calibrated at -40 C and read at 85 C),
-so an application that needs 1 mV should calibrate again, with EN low and
-then high, after a large change of temperature. The offset rows on transistors are
-judged on the 8 samples of a fixed seed, and the model's records on 1000
-offsets drawn from the sigma of those samples (the root mean square of their
-magnitudes). The crossings of process, supply, temperature and passives that
-the corners leave out are in the crossings document, where every row that
-their benches carry holds.
+corner on transistors and on the model at the temperature at which the part
+was calibrated. The offset rows on transistors are judged on the 8 samples
+of a fixed seed, and the model's records on 1000 offsets drawn from the sigma
+of those samples (the root mean square of their magnitudes). The crossings
+of process, supply, temperature and passives that the corners leave out are
+in the crossings document, where every row that their benches carry holds.
+
+Offset after a change of temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim's input-referred weight goes as I/gm, which rises with absolute
+temperature, while the pair's threshold mismatch does not move. A part
+calibrated at one temperature and used at another therefore keeps a share of
+its pre-trim offset, and a part with a large pre-trim offset can leave the
+2 mV limit. The row above at the far end of the temperature range is judged
+on 8 samples whose largest pre-trim offset is 3.17 mV, and does not bound
+the parts beyond them.
+
+The shares below come from the model (``make records RECORDS_JOBS=2`` on
+commit 5428327, 2026-12-26, records document). The code is found at one end
+of the temperature range and the trip point read at the other, with the
+model's parameters from the block decks at both temperatures, for 10 000
+offsets drawn with a sigma of 1.61 mV and taken as threshold mismatch. The
+share is the offset after the move divided by the pre-trim offset (a
+least-squares slope), negative where the trim overcorrects.
+
+.. list-table:: Offset after a move across the temperature range (model)
+   :header-rows: 1
+
+   * - Process, VDD
+     - Move
+     - Share of the pre-trim offset
+     - Parts over 1 mV
+     - Parts over 2 mV
+   * - ss, 1.08 V
+     - -40 C to 85 C
+     - -0.46
+     - 19.8 %
+     - 1.0 %
+   * - ss, 1.08 V
+     - 85 C to -40 C
+     - +0.32
+     - 9.1 %
+     - 0.05 %
+   * - tt, 1.2 V
+     - -40 C to 85 C
+     - -0.47
+     - 21.6 %
+     - 1.3 %
+   * - tt, 1.2 V
+     - 85 C to -40 C
+     - +0.32
+     - 8.4 %
+     - 0.03 %
+   * - ff, 1.32 V
+     - -40 C to 85 C
+     - -0.50
+     - 25.1 %
+     - 2.1 %
+   * - ff, 1.32 V
+     - 85 C to -40 C
+     - +0.34
+     - 9.3 %
+     - 0.12 %
+
+The offset must be recalibrated (EN low, then high) once the temperature
+has moved from that of the last calibration by more than:
+
+.. list-table:: Recalibration rule (model)
+   :header-rows: 1
+
+   * - Offset held for 99.9 % of parts
+     - Largest change of temperature
+   * - 2 mV
+     - 90 C
+   * - 1 mV
+     - 30 C
+
+The rule comes from the same run, with parameters from the block decks every
+10 C from -40 C to 80 C and at 85 C for each process. Every move between two
+of these temperatures, either way, is counted, and the rule is the largest
+change up to which no move puts more than 0.1 % of the 10 000 parts over the
+limit. At 30 C the ff process reaches exactly 0.1 % over 1 mV, and 25 C
+leaves 0.04 %. The shares scale with the sigma of the pre-trim offset, which
+rests on 8 samples.
 
 Curves
 ------
@@ -429,6 +503,13 @@ is high, cmp and OUT go unknown when IBIAS lies outside 0.5 uA to 1.5 uA
 or VCM outside 0.75 V to 0.85 V from 1 us after EN rises. Both may turn on
 with EN, and the bias block brings the bias up within that start-up time.
 
+While both inputs lie below the floor vfl (VCM during calibration), the
+floor input takes the tail current from the pair and the trim current alone
+moves d2, so the decision of the circuit rests on the trim code. The model
+then drops its signal current, and cmp and OUT are unknown. Once either
+input rises above vfl the signal current returns with its lag, and cmp
+follows d2 again after the stage delay, counted from the return.
+
 The parameters are read from a file given by +flutail_params=FILE (one
 "name value" line each, SI units, delays in ns), and +flutail_offset=VOLTS
 sets the input offset. The model bench writes the file of each corner from
@@ -473,9 +554,16 @@ its block decks. The defaults are the tt values below.
      - 4.35 ns, 4.12 ns
      - 4.35 ns, 4.01 ns
      - 4.56 ns, 4.42 ns
+   * - vfl
+     - 452.5 mV
+     - 503.2 mV
+     - 405.0 mV
 
-gm_lag contains the 10 kOhm source impedance of the benches at each input,
-and a chip simulation with another source impedance should change it.
+vfl is taken from the model bench of ``make records`` (commit 5428327,
+2026-12-26, extracted), since the CI runs above predate it, and that run
+reads the other parameters as above. gm_lag contains the 10 kOhm source
+impedance of the benches at each input, and a chip simulation with another
+source impedance should change it.
 
 Logic
 -----
@@ -486,9 +574,16 @@ netlist, around the model at its default parameters. It checks the final code
 for offsets across the trim range (the ends, beyond both ends, and 19 and 14
 units of either sign), RDY on the 54th clock edge after EN, OUT after RDY for
 inputs of 3 mV and 250 mV of either sign, EN falling mid-search and rising
-again, and CLK stopped twice during a calibration. The reset test samples
-OUT, RDY, TRIM, cal and eq every 10 ns from the first clock edge after reset,
-through three enables.
+again, and CLK stopped twice during a calibration. After RDY it holds both
+inputs at VSS for 1 us twice, and OUT must be unknown in every sample and
+right 150 ns after each return to 3 mV of either sign. One input at VSS
+while the other stays at 0.8 V must give a known and right OUT. The reset
+test samples OUT, RDY, TRIM, cal and eq every 10 ns from the first clock
+edge after reset, through three enables.
+
+The case with both inputs at VSS came after the CI runs above. ``signoff sim
+signoff/flutail.toml logic`` on commit 5428327 (2026-12-26) reads 0 failures
+and 0 unknown outputs with it.
 
 .. list-table:: Logic results
    :header-rows: 1
