@@ -30,9 +30,9 @@ build/records/drift_wide.csv, and the summary to build/records/summary.txt.
 None of them is committed.
 
 The results below are from ``make records RECORDS_JOBS=2`` run on
-2026-12-26 on commit 5428327, whose circuits and decks are those of the CI
-runs of 4aaf908 and 4715731. The model of that commit reads the floor level
-vfl and is unknown below it, which no calibration here reaches. Every
+2026-12-26 on commit 5428327, whose circuits are those of the CI runs of
+4aaf908 and 4715731. Its model bench also reads the floor level vfl, and its
+model is unknown below that level, which no calibration here reaches. Every
 calibration reached RDY, and no case is left out.
 
 Drawn offsets
