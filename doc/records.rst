@@ -138,7 +138,9 @@ calibrated at one temperature and used at another therefore keeps a share
 of its pre-trim offset. The records take every drawn offset as threshold
 mismatch, which does not move with temperature, and add the model's own
 offset at each temperature (the nominal circuit's trip point at code 64,
--0.28 mV to +0.13 mV over the three corners).
+-0.28 mV to +0.13 mV over the three corners). The load's current mismatch
+converts through the same gm as the trim and does not drift, so the records
+overstate the drift by its share of the offset.
 
 Each process is run at its supply of the specification's corners (ss at
 1.08 V, tt at 1.2 V, ff at 1.32 V) from -40 C to 85 C in steps of 10 C, plus
