@@ -226,6 +226,69 @@ the first.
      - The clamp stays, and the line is precharged at enable only (finding
        22).
      - pd bench (row powerdown_current)
+   * - 30
+     - The overload rows judged only OUT after 20 mV returns, and without
+       the common-mode floor those still read 27.9 and 46.8 ns at tt and
+       ss_cold, inside 50 ns. y's windup, which the floor exists to limit,
+       was judged by no row, and every return went to 0.8 V while the pin
+       table promises recovery anywhere from 0.65 V to 0.9 V.
+     - a lost floor could pass at two of three corners
+     - The overload bench prints y's largest departure from its value
+       before the first excursion, and the row overload_windup holds it to
+       60 mV at every corner. Without the floor (a scratch copy) it read
+       903.8, 703.6 and 1096.0 mV at tt, ss_cold and ff_hot, and with it
+       28.1, 22.1 and 34.5 mV. Returns from VSS to 0.65 V and from VDD to
+       0.9 V join the cases, and all twelve returns are repeated at 3 mV as
+       a reported figure.
+     - overload bench (rows overload_windup, overload_delay,
+       overload_function, and overload_delay_3mv reported); design notes,
+       overload rows blind to a lost floor
+   * - 31
+     - The trim's input-referred weight rises with temperature and the
+       pair's threshold mismatch does not, so a part keeps a share of its
+       pre-trim offset after a temperature move. With a fixed offset in
+       series with one gate, calibrated at ss_cold and read at 85 C, 4.8 mV
+       (three sigma) left 2.31 mV, while the datasheet said that a part
+       stays within 2 mV, from 8 samples.
+     - a datasheet claim that about one part in a hundred breaks
+     - The records on the model find the code at one end of the
+       temperature range and read the trip point at the other, at ss, tt
+       and ff, both ways, with parameters from block decks at both
+       temperatures. The datasheet states the drift as a share of the
+       pre-trim offset and a recalibration rule (a change of 90 C for
+       2 mV, 30 C for 1 mV, for 99.9 % of parts). The only cure within
+       this DAC is a smaller pre-trim offset, weighed with the drawn first
+       stage.
+     - ``make records`` (doc/records.rst, drift and rule); datasheet,
+       offset after a temperature change; row offset_temperature unchanged
+   * - 32
+     - The start-up bench fed exactly 1 uA with a 1 ns edge. With 2 pF and
+       the current 20 % low the start-up read 0.934 us at ss_cold, and a
+       current rising over 0.3 us read 0.928 us, while the pin rule named
+       no accuracy and no rise time.
+     - the locked startup row held 2 to 7 % of margin under an ordinary
+       reference
+     - The pin rule allows 0.8 uA to 1.2 uA, rising from the edge of EN no
+       slower than a linear ramp over 0.2 us, and the start-up bench runs
+       at that worst with 2 pF. With a 0.3 us ramp the old circuit read
+       1.039 us at ss_cold, so flutail_bias precharges the DAC gate line vbt at enable
+       with a follower that a short replica diode stops near the line's
+       working level (design notes, start-up at the bias pin rule's
+       slowest current). A 0.3 us ramp missed at ss, 1.08 V, 85 C (1.033
+       us), which set the rule's 0.2 us.
+     - startup bench (row startup at every corner, and at the crossings by
+       ``make crossings``); function deck with the bias and VCM switched
+       on at EN (``make datasheet-runs``)
+   * - 34
+     - With both inputs below the floor the transistors' decision rests on
+       the trim code, while the model decided on the differential with
+       its normal delay.
+     - a chip simulation trusts a decision that the circuit does not make
+     - The model takes the floor's level (vfl) from the block decks and
+       drives cmp to x while both pair gates lie below it, so OUT is x
+       while RDY is high. Its delay restarts when the inputs return.
+     - logic bench, case floor (both inputs at VSS twice, OUT x throughout
+       and right 150 ns after each return; one input at VSS stays known)
 
 Finding 18's pin rule gave way to finding 22: IBIAS may now turn on at the
 same edge as EN. Findings 20 to 22 and 27 come from a reading of the design
