@@ -152,6 +152,38 @@ check names {
     if {[llength [lsort -unique $nodes]] != 5} { return "nodes not unique: $nodes" }
 }
 
+# wire loads: 1 fF for each cell input, an output port counting as one
+proc wire_loads {text} {
+    set loads [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^Xwire_\S+\s+(\S+)\s+VSS\s+cparasitic\s+C=(\S+)$} [string trim $line] -> node value]} {
+            if {[dict exists $loads $node]} { error "two wire loads on $node" }
+            dict set loads $node $value
+        } elseif {[string match -nocase *cparasitic* $line]} {
+            error "unexpected wire load line \"$line\""
+        }
+    }
+    return $loads
+}
+
+check wire_loads {
+    lassign [write_spice $cases/fanout.v] status messages text
+    if {$status} { return $messages }
+    set got [wire_loads $text]
+    set want [dict create a 2f n1 3f y 2f z 1f]
+    if {[lsort -stride 2 $got] ne [lsort -stride 2 $want]} { return "got $got, want $want" }
+}
+
+check wire_loads_inside {
+    lassign [write_spice $cases/fanout.v] status messages text
+    if {$status} { return $messages }
+    set body [lrange [split [string range $text [string first .subckt $text] end] \n] 1 end]
+    set ends [lsearch $body .ends]
+    if {$ends < 0 || [llength [lsearch -all [lrange $body 0 $ends] Xwire_*]] != 4} {
+        return "wire loads not inside the subcircuit"
+    }
+}
+
 # failures
 
 expect_failure garbled $cases/garbled.v "*garbled.v:10:*"
@@ -171,6 +203,7 @@ check ngspice {
     set handle [open $scratch/two_cells.cir w]
     puts $handle "* two_cells operating point
 .lib $pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $scratch/two_cells.spice
 VDD vdd 0 1.2
