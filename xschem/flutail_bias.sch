@@ -215,6 +215,7 @@ C {devices/lab_pin.sym} 3270 -180 2 0 {name=l113 lab=boost}
 C {devices/lab_pin.sym} 3230 -150 0 0 {name=l114 lab=follow}
 C {devices/lab_pin.sym} 3270 -120 2 0 {name=l115 lab=IBIAS}
 C {devices/lab_pin.sym} 3270 -150 2 0 {name=l116 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 850 230 0 0 {name=C5 model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 850 230 0 0 {name=C5 model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 850 200 0 0 {name=l117 lab=follow}
 C {devices/lab_pin.sym} 850 260 0 0 {name=l118 lab=VSS}
+T {follow: 1 fF for each device on it but one} 800 290 0 0 0.2 0.2 {}
