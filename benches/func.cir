@@ -13,8 +13,11 @@ VIO vio 0 {vdd}
 xdut VDD 0 INP INN VCM IBIAS EN CLK OUT RDY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 flutail
 
 * clock and enable through kit buffers
-Vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-Ven en_src 0 pwl(0 0 320n 0 321n {vdd})
+* the buffers' inputs switch in 100 ps, as from a kit cell. a 1 ns ramp held
+* the first stage in mid-swing while the solver's step grew, and the step that
+* then spanned the logic's clock edge failed for good.
+Vclk clk_src 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
+Ven en_src 0 pwl(0 0 320n 0 320.1n {vdd})
 xclk_buffer CLK clk_src vio 0 sg13g2_buf_2
 xen_buffer EN en_src vio 0 sg13g2_buf_2
 
@@ -38,6 +41,9 @@ Rn inn_src INN 10k
 xout_load out_load OUT vio 0 sg13g2_inv_1
 Cout OUT 0 20f
 
+* the step stays at most 200 ps. a time point that fails to converge is
+* retried from its diverged iterate by the compiled models, so a longer step
+* or reltol 1e-3 stops the run at some corner.
 .options method=gear reltol=1e-4 klu
 .control
 save v(VDD) v(EN) v(RDY) v(OUT) v(INP) v(INN) i(VDD) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(TRIM5) v(TRIM6) v(xdut.cmp)
