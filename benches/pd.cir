@@ -8,16 +8,17 @@ flutail power-down bench
 VDD VDD 0 {vdd}
 VIO vio 0 {vdd}
 
-* clock runs throughout
+* clock runs throughout, and the buffers' inputs switch in 100 ps as in func
 * EN falls first 370 ns after RDY, then in the second trial of the next
-* enable (code 32), where cmp is high at ff_hot without mismatch
-Vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-Ven en_src 0 pwl(0 0 320n 0 321n {vdd} 6.02u {vdd} 6.021u 0 7.42u 0 7.421u {vdd} 9.52u {vdd} 9.521u 0)
+* enable (code 32), where cmp is high at ff_hot without mismatch. the next
+* enable starts as the first window closes.
+Vclk clk_src 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
+Ven en_src 0 pwl(0 0 320n 0 320.1n {vdd} 6.02u {vdd} 6.0201u 0 7.22u 0 7.2201u {vdd} 9.32u {vdd} 9.3201u 0)
 xclk_buffer CLK clk_src vio 0 sg13g2_buf_2
 xen_buffer EN en_src vio 0 sg13g2_buf_2
 
 * bias current off only while EN is low, calibration reference always on
-Ibias 0 IBIAS pwl(0 1u 6.07u 1u 6.08u 0 7.3u 0 7.31u 1u 9.57u 1u 9.58u 0)
+Ibias 0 IBIAS pwl(0 1u 6.07u 1u 6.08u 0 7.22u 0 7.2201u 1u 9.37u 1u 9.38u 0)
 Vcm vcm_src 0 0.8
 Rcm vcm_src VCM 1k
 
@@ -34,10 +35,13 @@ xdut VDD 0 INP INN VCM IBIAS EN CLK OUT RDY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 
 xout_load out_load OUT vio 0 sg13g2_inv_1
 Cout OUT 0 20f
 
+* the step stays at most 200 ps. a time point that fails to converge is
+* retried from its diverged iterate by the compiled models, so a longer step
+* or reltol 1e-3 stops the run at some corner.
 .options method=gear reltol=1e-4 klu
 .control
 save v(VDD) v(EN) v(OUT) v(RDY) v(xdut.cmp) v(xdut.cal) i(VDD) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(TRIM5) v(TRIM6)
-tran 1n 10.72u 0 200p
+tran 1n 10.52u 0 200p
 let idd = -i(vdd)
 let code = v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4) + 32*v(trim5) + 64*v(trim6)
 
@@ -45,13 +49,13 @@ let code = v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4) + 32*v(
 meas tran supply find v(vdd) at=6.0u
 meas tran out_first find v(out) at=6.0u
 meas tran rdy_first find v(rdy) at=6.0u
-meas tran cmp_second find v(xdut.cmp) at=9.5u
-meas tran cal_second find v(xdut.cal) at=9.5u
-meas tran code_second find code at=9.5u
+meas tran cmp_second find v(xdut.cmp) at=9.3u
+meas tran cal_second find v(xdut.cal) at=9.3u
+meas tran code_second find code at=9.3u
 
 * current 0.8 us to 1.2 us after each entry
 meas tran ipd_first avg idd from=6.82u to=7.22u
-meas tran ipd_second avg idd from=10.32u to=10.72u
+meas tran ipd_second avg idd from=10.12u to=10.52u
 
 let out_first_v = out_first
 let rdy_first_v = rdy_first
