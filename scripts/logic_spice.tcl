@@ -1,7 +1,7 @@
 set script scripts/logic_spice.tcl
 
-# Every net gets 1 fF of wire for each cell input on it, and an output port
-# counts as one input for its route to the next cell. The kit's flow on
+# every net gets 1 fF of wire for each cell input on it, and an output port
+# counts as one input for its route to the next cell. the kit's flow on
 # flutail_ctrl (make flow, 6_final.spef) gave 1.03 fF for each input on
 # average over its 87 nets that are neither ports nor clock.
 set wire_per_input 1.0

@@ -41,9 +41,9 @@ xtrim6_isolate trim6 trim6_core EN VDD VSS sg13g2_and2_1
 xrdy_isolate rdy rdy_core EN VDD VSS sg13g2_and2_1
 
 * wire loads
-* 1 fF for each cell input on a net, the rule that scripts/logic_spice.tcl
-* applies inside flutail_ctrl, where the nets into this file's cells end. an
-* output port counts as one input.
+* 1 fF for each cell input on a net, the rule of scripts/logic_spice.tcl,
+* which loads the nets that enter flutail_ctrl. an output port counts as one
+* input.
 xwire_clk CLK VSS cparasitic C=1f
 xwire_clock_in clock_in VSS cparasitic C=2f
 xwire_clock_enable clock_enable VSS cparasitic C=1f
