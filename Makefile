@@ -137,10 +137,12 @@ flow: tools
 
 # the datasheet's plots: runs that no row carries, then the plots from those,
 # from the last signoff run and from the records
-datasheet-runs: netlists layout
+datasheet-runs: netlists logic layout
 	signoff sim signoff/datasheet/flutail_datasheet.toml tail_cm --corner ss_cold,ff_hot -j 2 --out $(BUILD)/datasheet
 	signoff sim signoff/datasheet/flutail_datasheet.toml startup_no_line --corner tt,ss_cold,ff_hot -j 3 \
 	    --out $(BUILD)/datasheet_startup
+	signoff sim signoff/datasheet/flutail_datasheet.toml func_bias_at_en --corner ss_cold,ff_hot -j 2 \
+	    --out $(BUILD)/datasheet_func
 
 datasheet-plots:
 	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot (Debian package gnuplot-nox)" >&2; exit 1; }
