@@ -52,6 +52,8 @@ op
 set supply = $&v(vdd)
 destroy all
 echo "# trip point against code, written by benches/trim.cir" > trim.txt
+set previous = 0
+set before = 0
 let code = 0
 while code < 128
   let bits = code
@@ -81,17 +83,38 @@ while code < 128
   alter vt5 dc = $&level
   let level = b6 * $supply
   alter vt6 dc = $&level
-  dc vdiff -60m 60m 2m
-  meas dc coarse find v(vdiff) when v(out)={vdd/2} cross=1
-  let low = coarse - 1.2m
-  let high = coarse + 1.2m
-  dc vdiff $&low $&high 20u
-  meas dc fine find v(vdiff) when v(out)={vdd/2} cross=1
+
+  * each dc sweep starts with a full operating point, which costs more
+  * than a hundred steps, so one fine sweep about the trip point that the
+  * last two codes predict comes first, and a coarse sweep over the whole
+  * range only where that finds no crossing
+  let fine = 1
+  if code > 1
+    let centre = 2 * $previous - $before
+    let low = centre - 1m
+    let high = centre + 1m
+    dc vdiff $&low $&high 20u
+    meas dc fine find v(vdiff) when v(out)={vdd/2} cross=1
+  end
+  if fine = 1
+    dc vdiff -60m 60m 2m
+    meas dc coarse find v(vdiff) when v(out)={vdd/2} cross=1
+    let low = coarse - 1.2m
+    let high = coarse + 1.2m
+    dc vdiff $&low $&high 20u
+    meas dc fine find v(vdiff) when v(out)={vdd/2} cross=1
+  end
+  if fine = 1
+    echo "error: no trip point at code $&code"
+    quit 1
+  end
   let trip_mv = fine * 1000
   echo "$&code $&trip_mv" >> trim.txt
   if code = 64
     set trip64 = $&fine
   end
+  set before = $previous
+  set previous = $&fine
   destroy all
   let code = code + 1
 end
