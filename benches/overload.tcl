@@ -109,18 +109,11 @@ proc overload::crossings {times outputs threshold from to} {
     set found {}
     set i [lsearch -sorted -real -bisect $times $from]
     set i [expr {max($i, 0)}]
-    set last [expr {[llength $times] - 1}]
-    for {} {$i < $last && [lindex $times $i] < $to} {incr i} {
-        set before [lindex $outputs $i]
-        set after [lindex $outputs $i+1]
-        if {$before < $threshold && $after >= $threshold} {
-            set edge rise
-        } elseif {$before >= $threshold && $after < $threshold} {
-            set edge fall
-        } else {
-            continue
-        }
-        set time [table::interpolate $times $outputs $i $threshold]
+    set last [lsearch -sorted -real -bisect $times $to]
+    set last [expr {min($last + 1, [llength $times] - 1)}]
+    foreach crossing [table::edges $outputs $threshold $i $last] {
+        lassign $crossing edge j
+        set time [table::interpolate $times $outputs $j $threshold]
         if {$time >= $from && $time <= $to} {
             lappend found [list $edge $time]
         }

@@ -169,6 +169,22 @@ proc table::interpolate {times values i level} {
     return [expr {[lindex $times $i] + $fraction * ([lindex $times $i+1] - [lindex $times $i])}]
 }
 
+# crossings of a threshold between samples first and last, as {edge i}
+# where the crossing lies between samples i and i+1
+proc table::edges {values threshold first last} {
+    set found {}
+    for {set i $first} {$i < $last} {incr i} {
+        set before [lindex $values $i]
+        set after [lindex $values $i+1]
+        if {$before < $threshold && $after >= $threshold} {
+            lappend found [list rise $i]
+        } elseif {$before >= $threshold && $after < $threshold} {
+            lappend found [list fall $i]
+        }
+    }
+    return $found
+}
+
 # runs a routine's main when its file is the script, as a bench's post does
 proc table::run {name main} {
     if {[catch {$main $::argv} lines]} {

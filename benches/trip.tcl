@@ -21,20 +21,12 @@ namespace eval trip {
 
 proc trip::crossings {times inputs outputs first last threshold} {
     set found {}
-    for {set i $first} {$i < $last} {incr i} {
+    foreach crossing [table::edges $outputs $threshold $first $last] {
+        lassign $crossing edge i
         set before [lindex $outputs $i]
-        set after [lindex $outputs $i+1]
-        if {$before < $threshold && $after >= $threshold} {
-            set edge rise
-        } elseif {$before >= $threshold && $after < $threshold} {
-            set edge fall
-        } else {
-            continue
-        }
-        # interpolate at the threshold
-        set fraction [expr {($threshold - $before) / ($after - $before)}]
+        set fraction [expr {($threshold - $before) / ([lindex $outputs $i+1] - $before)}]
         set input [expr {[lindex $inputs $i] + $fraction * ([lindex $inputs $i+1] - [lindex $inputs $i])}]
-        set time [expr {[lindex $times $i] + $fraction * ([lindex $times $i+1] - [lindex $times $i])}]
+        set time [table::interpolate $times $outputs $i $threshold]
         lappend found [list $edge $input $time]
     }
     return $found

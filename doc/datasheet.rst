@@ -59,8 +59,9 @@ Pins
        on at the same edge as EN.
    * - IBIAS
      - analog in
-     - Bias current, 1 uA into the pin, through a line of up to 2 pF. May
-       turn on at the same edge as EN. Clamped to VSS while EN is low.
+     - Bias current, 1 uA plus or minus 20 % into the pin, through a line
+       of up to 2 pF. May turn on at the same edge as EN. Clamped to VSS
+       while EN is low.
    * - EN
      - in
      - Enable. Low resets the logic, removes its supply, powers the analog
@@ -93,11 +94,15 @@ part that breaks them is not simulated.
    * - EN low for at least two CLK cycles after VDD is valid.
      - The flops power up at random. With EN high during the supply ramp the
        clock gate can stay shut with RDY high.
-   * - IBIAS and VCM on from the rising edge of EN until EN falls, IBIAS
-       through a line of up to 2 pF.
+   * - IBIAS and VCM on from the rising edge of EN until EN falls. IBIAS
+       between 0.8 uA and 1.2 uA, through a line of up to 2 pF. From the
+       rising edge of EN the pin's current must at every instant be at
+       least its final value times t / 0.2 us, so a linear ramp from zero
+       over 0.2 us is the slowest allowed.
      - The start-up wait is a fixed 12 cycles. The bias block precharges
-       the IBIAS line at enable, so the bias settles within the start-up
-       time, but a bias that is turned on later, or off before EN falls,
+       the IBIAS line and the DAC's gate line at enable, and the start-up
+       bench holds its 1 us at 0.8 uA, 2 pF and a 0.2 us ramp. A bias that
+       rises more slowly, is turned on later, or is off before EN falls
        leaves a wrong code with RDY high.
    * - OUT is read only while RDY is high.
      - OUT is held low until the calibration ends.
@@ -106,8 +111,12 @@ Operation
 ---------
 
 EN high turns on the logic's supply header, the bias and the replica loop at
-once, and the bias block precharges the IBIAS line to just below its working
-voltage, after which the pin's current alone holds it. The clock gate passes CLK, and the reset synchroniser releases
+once. The bias block precharges the IBIAS line to just below its working
+voltage, after which the pin's current alone holds it, and it precharges the
+DAC's gate line the same way: a follower drives the line until a copy of a
+short replica diode on it carries the replica's current density, which stops
+it 0 to 40 mV short of its working level, and the DAC reference does the
+rest. The clock gate passes CLK, and the reset synchroniser releases
 flutail_ctrl two cycles later with cal high, so the pair's gates sit at VCM.
 After a start-up wait of 12 cycles the search runs seven trials of five
 cycles each from the most significant bit, starting at code 64. In the first
@@ -157,10 +166,11 @@ and not within half a step of zero.
 After calibration the inputs may go anywhere from VSS to VDD. With both
 inputs below about 0.4 V to 0.5 V the replica's inputs turn off, and a third
 replica input on a floor voltage (vfl, 0.41 V to 0.50 V over the corners)
-takes over, so the tail gate stays within 15 mV of its working value (DC
-sweeps of the loop with the extracted core, design notes) and OUT settles
-within 50 ns once the inputs return to the common-mode range (overload
-bench, below).
+takes over, so the tail gate departs from its working value by at most
+60 mV over the overload bench's cases (row overload_windup, figures below),
+against 0.7 V to 1.1 V of windup without the floor (design notes, overload
+rows blind to a lost floor). OUT settles within 50 ns once the inputs return
+to the common-mode range, whether to 0.65 V, 0.8 V or 0.9 V.
 
 .. figure:: datasheet_calibration.png
 

@@ -604,3 +604,799 @@ that a row uses, so the CI run of 4aaf908 listed it as not run, and no
 figure came of it. It moved to the datasheet's configuration, and ``make
 datasheet-runs`` runs it at the three corners (0.59, 0.72 and 0.44 us at tt,
 ss_cold and ff_hot).
+
+Wire loads on the logic
+-----------------------
+
+Every CPU time in the next four entries is user plus system time of one
+``signoff sim ... --samples 0`` run, measured with /usr/bin/time, on one
+thread, while the machine's eight cores carried up to eight such runs. Runs
+marked *cut* are copies of the function deck ending at 1.2 us (EN rises at
+0.32 us), with the active-current window moved to 0.5 to 1.2 us and the code
+read at 1.1 us. All runs use the extracted core.
+
+The netlist of flutail_ctrl held cells only, and the always-on cells in
+spice/flutail_digital.spice had no wire on any net, while every schematic
+block carries estimated wire loads. scripts/logic_spice.tcl now puts a kit
+``cparasitic`` capacitor to VSS on every net of the generated netlist, 1 fF
+for each cell input on the net, an output port counting as one input for its
+route to the next cell. The rule comes from the kit's routed flow on
+flutail_ctrl (``make flow``, build/flow/results/ihp-sg13g2/flutail_ctrl/base/6_final.spef,
+wire capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell inputs on the net
+     - Nets
+     - Mean wire (fF)
+     - Range (fF)
+   * - 1
+     - 54
+     - 0.75
+     - 0.13 to 2.44
+   * - 2
+     - 6
+     - 2.03
+     - 1.62 to 2.53
+   * - 3
+     - 8
+     - 3.73
+     - 2.03 to 5.99
+   * - 4
+     - 5
+     - 5.00
+     - 2.50 to 7.87
+   * - 5
+     - 3
+     - 5.98
+     - 1.64 to 11.49
+   * - 6 to 8
+     - 11
+     - 7.97
+     - 5.43 to 11.08
+
+Over the 87 nets that are neither ports nor clock the wire is 1.03 fF for
+each input (a least-squares line gives 1.15 fF per input less 0.28 fF). The
+other ports, routed to the block's edge, carry 1.6 to 2.4 fF. The routed
+clock tree (five buf_4 and their nets) carries 40.5 fF of wire from the clk
+port to the 19 flops, where the rule gives gclk 19 fF: the flow's tree spans
+the whole block, while the transistor netlist has one net with no tree.
+
+The always-on cells follow the same rule by hand (EN 17 fF for its 17 cell
+inputs, CLK 1 fF, the clock gate's nets 1 to 3 fF, each output to the analog
+1 fF). A net that enters flutail_ctrl is loaded once, by the generated
+netlist. The writer's tests (tests/test_logic_spice.tcl, case fanout.v) check
+the value on a net with three inputs, on an output port that is read inside,
+on an output port alone and on a net with no input, and the ngspice case now
+loads the kit's capacitor models.
+
+Clock driver for gclk
+---------------------
+
+One sg13g2_and2_1, the clock gate's AND, drove gclk into the 19 flops of
+flutail_ctrl and the two flops of the reset synchroniser: 21 clock pins
+(2.8 fF each, 59 fF) and, with the new loads, 21 fF of wire. That is 2.6
+times the library's fanout limit of 8, and its Liberty tables give a rise of
+about 0.4 ns at tt and 0.65 ns at the slow corner for that load, where the
+logic's own nets switch in 0.1 to 0.15 ns.
+
+gclk now comes from an sg13g2_buf_4, the cell that the flow's clock tree
+uses, placed on vddl so that it draws nothing in power-down (its input is
+held low by the always-on AND while vddl is clamped). The reset synchroniser
+stays on the AND's output (now clock_gated, 3 fF). rst_n still leaves the
+synchroniser after its clock-to-Q and a slow edge (19 reset pins and 19 fF),
+so it changes well after the buffered edge has reached the flops of
+flutail_ctrl. In a cut run at tt gclk rose from 10 % to 90 % in about 0.2 ns,
+and vddl dipped by 37 mV at each rising edge.
+
+The power-down bench with the loads, the buffer and C5 of 4 fF (next
+entry), and otherwise as before (200 ps step limit, reltol 1e-4, 1 ns
+ramps, 10.72 us), read 416.03 nA at ff_hot (416.03 and
+399.19 nA for the two entries, 1837.6 s of CPU) against 416.1 nA, so the
+buffer added no leakage.
+
+Wire load on follow
+-------------------
+
+C5 on follow in flutail_bias was 2.5 fF, a value chosen because the pd deck
+ran with it (2 fF stopped at 9.29 us). follow joins five devices (Msw, Mrf,
+Msn, Mcf and the gate of Mfo), and by the logic's rule of 1 fF for each
+device beyond the first it carries 4 fF, about 20 um of Metal2 at the flow's
+0.17 fF/um. C5 is now 4 fF, and the schematic says why.
+
+Whole-circuit runs stop at logic events (continued)
+---------------------------------------------------
+
+ngspice's OSDI load routine (src/osdi/osdiload.c in the ngspice source)
+hands the compiled PSP models the last Newton iterate as their operating
+point (``prev_solve`` is ``CKTrhsOld``), and a rejected time point is retried
+with a smaller step but without the prediction from the state history that
+the built-in devices use (MODEINITPRED). A time point whose Newton iteration
+diverges therefore starts every retry from the diverged iterate, and the step
+falls to 1e-21 s without converging. This was read in the source, not traced
+in the installed ngspice-45, but it fits the runs: an iteration limit of 4 or
+30 in place of 10 stopped at the same instant to five digits, and once a
+time point had failed no smaller step converged. The node that ngspice names
+appears to be the first internal node of the netlist
+(xdut.xanalog.xswitch.cal_bar in func, which lists xdut first, and
+xclk_buffer.net1 in pd, which lists the bench's buffers first), not the node
+that failed.
+
+A cut run at tt with reltol 1e-3, saving the clock path, showed the step
+that goes wrong. The bench's clock source rose over 1 ns, and during the
+first 0.4 ns of that ramp, where nothing but the ramp moved, the step grew
+from 0.1 ns to 0.22 ns. The next step spanned the moment when the buffer's
+first stage switched, CLK rose (from -0.007 V to 1.095 V within one 0.14 ns
+step in the run that went through that edge), the clock gate, the buffer and
+19 flops followed, and vddl dipped. Newton diverged on that step and every
+retry failed. The 200 ps limit kept the step short enough in the runs of
+CI, at 1.7 to 2 times the CPU.
+
+The bench's clock and enable now rise and fall in 100 ps at the inputs of
+their kit buffers, as they would from a kit cell. The IP's pins still see
+the buffers' own edges. The breakpoints at the ends of a 100 ps ramp restart
+the step at about 10 ps just as the buffer switches, so the step is short
+when the logic's edge arrives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt unless named)
+     - Result
+     - CPU time
+   * - cut, before these changes, reltol 1e-4, step up to 1 ns
+     - runs through
+     - 103.2 s
+   * - cut, before these changes, reltol 1e-3, 1 ns
+     - stops at 0.4505 us, 0.5 ns into a rising CLK ramp
+     - 38.1 s
+   * - cut, loads and buffer, reltol 1e-4, 1 ns
+     - stops at 1.0504 us, at a rising CLK ramp
+     - 111.6 s
+   * - cut, loads and buffer, reltol 1e-3, 1 ns
+     - stops at 0.5505 us, at a rising CLK ramp
+     - 47.5 s
+   * - same, gclk driven by the AND as before
+     - stops at 0.6005 us, at a falling CLK ramp
+     - 51.1 s
+   * - same, buffer on VDD
+     - stops at 0.5505 us
+     - 53.4 s
+   * - same, trtol 1
+     - stops at 0.5503 us
+     - 71.2 s
+   * - same, itl4 4 or 30 (10 by default)
+     - both stop at 0.55052 us, as with 10
+     - 47.8 s, 52.4 s
+   * - same, 20 fF on CLK
+     - stops at 0.6003 us
+     - 59.9 s
+   * - cut, loads and buffer, reltol 1e-4, 400 ps limit
+     - stops at 0.8504 us
+     - 131.8 s
+   * - cut, loads and buffer, reltol 1e-4, 300 ps limit
+     - stops at 0.6504 us
+     - 98.3 s
+   * - cut, loads and buffer, reltol 1e-4, 200 ps limit
+     - runs through
+     - 221.9 s
+   * - cut, loads and buffer, reltol 1e-3, 200 ps limit
+     - runs through
+     - 172.7 s
+   * - cut, 100 ps ramps, reltol 1e-4, 1 ns
+     - runs through
+     - 113.3 s
+   * - cut, 100 ps ramps, reltol 1e-3, 1 ns
+     - runs through
+     - 68.5 s
+   * - cut at ss_cold, 100 ps ramps, reltol 1e-3, 300 ps limit
+     - runs through
+     - 126.7 s
+   * - cut at ss_cold, 100 ps ramps, reltol 1e-3, 400 ps limit
+     - runs through
+     - 103.2 s
+
+Whole decks with the 100 ps ramps and no limit below ngspice's default (the
+print step, 1 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner, reltol
+     - Result
+     - CPU time
+   * - func, tt, 1e-3
+     - runs through: 0 errors of 12, code 63, RDY 5.3307 us after EN,
+       58.57 uA
+     - 480.2 s
+   * - func, ff_hot, 1e-3
+     - runs through: 0 errors, code 63, 5.3305 us
+     - 472.2 s
+   * - func, ss_cold, 1e-3
+     - stops at 0.3419 us, 22 ns after EN rises, while the logic's rail
+       comes up
+     - 28.4 s
+   * - func, ss_cold, 1e-4
+     - stops at 0.5469 us, where s2 falls through the restorer's threshold
+       during the start-up (CLK low, 3 ns before a rising edge)
+     - 71.3 s
+   * - pd, ff_hot, 1e-3
+     - stops at 9.3206 us, 0.57 ns after EN falls in the second enable
+     - 472.9 s
+
+So the ramps cure the stops at the clock's edges, but a transition inside
+the IP that the step grows across (the restorer at ss_cold during start-up,
+EN's fall into power-down) still stops the solver when the step may reach 0.5
+to 1 ns. Shorter limits and the looser tolerance were then run on the whole
+decks with the ramps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner, reltol, limit
+     - Result
+     - CPU time
+   * - func, ss_cold, 1e-3, 500 ps
+     - stops at 0.5477 us, at the restorer transition of the run above
+     - 41.1 s
+   * - func, tt, 1e-3, 400 ps
+     - stops at 2.1569 us, 7 ns after a rising CLK edge, in the first trial
+     - 198.5 s
+   * - func, ss_cold, 1e-3, 400 ps
+     - stops at 4.2594 us, 9 ns after a rising CLK edge
+     - 388.6 s
+   * - func, ss_cold, 1e-3, 200 ps
+     - stops at 3.0523 us, 2 ns after a rising CLK edge
+     - 427.7 s
+   * - func, ff_hot, 1e-3, 200 ps
+     - stops at 2.1938 us, 44 ns after a rising CLK edge
+     - 290.1 s
+   * - pd, ff_hot, 1e-3, 200 ps
+     - stops at 2.1938 us, as func at ff_hot (the decks are alike up to
+       RDY)
+     - 273.3 s
+
+With reltol 1e-3 a stop comes at some corner whatever the limit, as it did
+before the loads (func at ss_cold stopped at 1.15 us with reltol 1e-3 and
+the 200 ps limit). The stops have no single site: the clock's edges, the
+logic's rail coming up, the restorer and the trials' events each caused one,
+and a change anywhere moves them. Their common cause is the retry from a
+diverged iterate, which no circuit change removes, and only a short step
+keeps rare. The decks therefore keep reltol 1e-4 and the 200 ps limit, and
+take the 100 ps ramps and the loads.
+
+The final decks (the loads, the gclk buffer, C5 of 4 fF, 100 ps ramps,
+reltol 1e-4, the 200 ps limit, and pd ending at 10.52 us) ran through at
+every corner they run at:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner
+     - Figures
+     - CPU time
+   * - func, tt
+     - 0 wrong decisions of 12, code 63, RDY 5.3307 us after EN,
+       58.49 uA
+     - 1640.4 s
+   * - func, ss_cold
+     - 0 of 12, code 64, 5.3312 us, 51.62 uA
+     - 1715.7 s
+   * - func, ff_hot
+     - 0 of 12, code 63, 5.3305 us, 66.02 uA
+     - 1654.0 s
+   * - pd, ff_hot
+     - 416.42 nA (416.42 nA and 399.59 nA for the two entries), code 32
+       and cmp high before the second entry
+     - 1898.1 s
+
+Against the last CI run (0 errors, 5.33 us, 58.0 uA, codes 63, 64 and 63,
+416.1 nA) the codes and times are unchanged and the active current at tt is
+0.49 uA higher, which the clock's new wire and buffer account for (about 32
+fF more switched at 10 MHz, 0.4 uA).
+
+The decks of commit 26679b2 (no wire loads on the logic, the AND driving
+gclk, C5 of 2.5 fF, 1 ns ramps, pd ending at 10.72 us) were run on the same
+machine in the same hour, from a copy of that commit built under build/, to
+compare the CPU under the same load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck, corner
+     - 26679b2
+     - Final decks
+   * - func, tt
+     - 1545.2 s (0 errors, code 63, 5.3307 us, 57.97 uA)
+     - 1640.4 s
+   * - func, ss_cold
+     - not run
+     - 1715.7 s
+   * - func, ff_hot
+     - 1462.1 s (0 errors, code 63, 5.3305 us, 66.53 uA)
+     - 1654.0 s
+   * - pd, ff_hot
+     - 1720.0 s (416.14 nA)
+     - 1898.1 s
+
+The final pd deck with C5 at 2 fF, the value that stopped the old deck, ran
+through in 1671.8 s and read 416.42 nA, as with 4 fF, so the deck no longer
+hangs on that capacitor. That pair also shows the spread of CPU on the shared
+machine: the two runs differ by 2 fF on one node and by 13 % in CPU. The
+final decks took 6 to 13 % more CPU than those of 26679b2, within that
+spread, so these runs show no change of CPU either way. The CI log (about
+1150 s for func and 1251 s for pd, with nothing else running) remains the
+figure to compare with, and the wall time and CPU aims of CI are not met by
+this work.
+
+The same decks with the new ramps and without the limit below 1 ns ran
+through at tt and ff_hot with reltol 1e-3 in 480 s and 472 s, a third of the
+CPU, so the limit and the tolerance, not the circuit, set most of the cost. A
+retry that starts from the last accepted solution, as the built-in devices'
+prediction does, is the change that could let the decks drop the limit, and
+it lies in ngspice, not in the project.
+
+Power-down bench shortened again
+--------------------------------
+
+The second enable of the pd deck now starts as the first window closes
+(7.22 us, with the bias current switched on at the same edge, as the pin
+rule allows), 0.2 us earlier than before, two clock periods so that EN keeps
+its phase to CLK. The second entry, its state check and its window move with
+it, and the deck ends at 10.52 us. The windows stay 0.8 us to 1.2 us after
+each entry, because the first entry's current still falls by about 0.6 nA in
+each 100 ns at the end of its window, so a shorter or earlier window would
+read a different figure. With the same loads the figure moved from 416.03 nA
+(10.72 us) to 416.42 nA (10.52 us, with the ramps). The 2 % of simulated time
+saved is below the spread of CPU on the shared machine (1898.1 s for the
+final deck against 1837.6 s for the longer one).
+
+Overload rows blind to a lost floor
+-----------------------------------
+
+The overload bench returned every case to 20 mV about 0 V at 0.8 V, and
+OUT's delay and state were its only figures. Without the common-mode floor
+those returns read 27.9 ns at tt and 46.8 ns at ss_cold, inside the 50 ns of
+overload_delay, so only ff_hot caught a lost floor, and the tail gate's
+windup, the quantity that the floor limits, was judged by no row.
+
+The deck (benches/overload.cir) now only drives the inputs and writes the
+input sources, OUT and y to overload.txt, and benches/overload.tcl judges
+it. The routine finds each excursion from the input sources themselves (both
+inputs outside 0.6 V to 1.0 V), times each return from the midpoint of its
+input edge to OUT's last crossing of VDD/2 in the new direction within
+0.49 us, counts a wrong output at 0.49 us, and requires at least one timed
+decision for every excursion, as the deck's own measurements did. It also
+prints y's largest departure from its value just before the first
+excursion, over the rest of the run (y_excursion_mv). The routine has its
+own tests (tests/test_overload.tcl) on tables written by
+tests/cases/make_cases.tcl: known delays and windups, the worst case first
+and last, a glitch at the return, a stuck, a swapped and an untimed output,
+and truncated, short, uneven, flat, empty, garbled and incomplete tables.
+
+Two excursions joined the twelve returns: both inputs to VSS and back to
+0.65 V, and both to VDD and back to 0.9 V, each returned once to either side
+of the common mode. The twelve returns are then repeated at 3 mV, which the
+routine prints as tpd_3mv_ns and errors_3mv. overload_delay and
+overload_function judge the 20 mV set, overload_delay_3mv reports the 3 mV
+set with no limit, and overload_windup holds y_excursion_mv to 60 mV at
+every corner.
+
+With the floor, y ends every excursion within 15 mV of its working value at
+tt, and the largest departure is a kick of the return edge through the
+pair's gates (28 mV at tt, just after the return). The returns to 0.65 V
+leave y 5.4 mV from its value at 0.8 V, so the common mode itself adds little
+to the figure. To record the circuit without the floor, the deck that
+``signoff sim`` wrote at each corner was copied to build/scratch, M1Rc and
+its bias (Mfp, Mfd, Mfc) were deleted from flutail_loop in the copy, and the
+copy was run by hand with ngspice and judged with the same routine. Nothing
+of it was committed.
+
+.. list-table:: Overload bench, extracted core, other blocks schematic
+   :header-rows: 1
+
+   * - Figure
+     - Floor
+     - tt
+     - ss_cold
+     - ff_hot
+   * - y_excursion_mv
+     - with
+     - 28.1
+     - 22.1
+     - 34.5
+   * - y_excursion_mv
+     - removed
+     - 903.8
+     - 703.6
+     - 1096.0
+   * - tpd_ns (20 mV)
+     - with
+     - 27.7
+     - 24.9
+     - 32.0
+   * - tpd_ns (20 mV)
+     - removed
+     - 27.7
+     - 46.7
+     - 191.6
+   * - errors_3mv
+     - removed
+     - 3
+     - 3
+     - 3
+
+The runs with the floor are ``signoff sim signoff/flutail.toml overload
+--corner C`` on commit a099beb's circuit (errors 0 and errors_3mv 0 at every
+corner, tpd_3mv_ns 58.5, 50.6 and 70.1 ns). Without the floor the windup is
+about 32 times the figure with it at every corner, so the 60 mV limit fails a
+lost floor at every corner and leaves 43 % of margin at ff_hot. It also
+fails the first floor of the design notes, which left y 50 mV high at ff_hot.
+Without the floor the 20 mV returns still pass overload_delay at tt and
+ss_cold, and three of the 3 mV returns end on the wrong side at every corner
+(the copies ran 72.0 s, 71.9 s and 82.3 s of CPU at tt, ss_cold and ff_hot).
+
+The new cases and the 3 mV set made the run 36.7 us long, against 12.7 us.
+The deck's step was limited by its 1 ns print step, which set the CPU time.
+A 2 ns limit was compared with it at tt on one deck (ngspice run by hand,
+/usr/bin/time, user plus system):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - tpd_ns
+     - tpd_3mv_ns
+     - y_excursion_mv
+     - CPU time
+   * - 1 ns
+     - 27.85
+     - 59.02
+     - 28.11
+     - about 100 s
+   * - 2 ns
+     - 27.70
+     - 58.45
+     - 28.11
+     - 67.9 s
+   * - 5 ns
+     - 27.71
+     - 57.39
+     - 28.11
+     - 48.4 s
+
+The deck keeps 2 ns (``tran 1n 36.7u 0 2n``). The 1 ns run was ``signoff
+sim`` under /usr/bin/time (105.8 s with the core's extraction, before the
+DAC line precharge), so its CPU time is approximate. One run of the final
+deck takes 66.2 s at tt, 76.9 s at ss_cold and 69.5 s at ff_hot
+(/usr/bin/time on ``signoff sim``, user plus system, extraction included),
+against 39.1 s at tt before.
+
+At the crossings (``signoff sim signoff/crossings/flutail_crossings.toml
+overload --corner ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs --samples 0 -j 1``,
+318 s of CPU for the four) the floor holds y to 27.9, 28.2, 23.7 and
+32.3 mV, the 20 mV returns read 26.9, 23.4, 24.8 and 32.2 ns and the 3 mV
+returns 54.7, 45.7, 50.5 and 70.0 ns, with no wrong output.
+
+Start-up at the bias pin rule's slowest current
+-----------------------------------------------
+
+The bias pin rule now allows 0.8 uA to 1.2 uA, and a current that rises from
+zero at the edge of EN, no slower than a linear ramp to its final value. The
+start-up bench runs at the slowest case: 0.8 uA, 2 pF on the pin and a linear
+ramp from the EN edge. With the circuit as it was, a 0.5 us ramp read
+1.133 us at ss_cold and 1.023 us at tt, and a 0.3 us ramp 1.039 us at ss_cold
+and 0.878 us at tt. The DAC gate line vbt was the last to settle (the tail
+0.85 us at ss_cold with 0.5 us): it rises 0.24 V at ss_cold from the DAC
+reference alone, about 12 pF of gate at 4.8 uA.
+
+flutail_bias now precharges vbt at enable, with the same scheme as the IBIAS
+line. A follower Mkf (4u/0.5u) drives vbt from VDD through Mbe, which is off
+in power-down. Its gate node kick sits on a replica follower Mkr over a
+replica diode Mkd, both fed with 1 uA from vbd (Mkp, two fingers of the vbd
+diode), and Mks, a copy of Mkd on vbt, pulls kick to VSS once vbt carries the
+replica's current density, which turns the follower off. The replica and
+the copy are 32 fingers of 2.4u/2.4u, the DAC unit's width at a quarter of
+its length, at a quarter of the unit's current density. Mkc clamps kick in
+power-down. Kick and krep carry 10 fF of wire along their arrays. At ss_cold
+the follower peaks at 11.8 uA and delivers 1.73 pC of the line's charge in
+the first microsecond (a scratch copy of the start-up deck with a 0 V source
+in its drain).
+
+The first replica was 32 DAC units (2.4u/9.6u) at half the unit's density.
+It gave nothing (1.213 us at ss_cold with a 0.5 us ramp, against 1.133 us),
+because a replica at the unit's length charges exactly as slowly as the line
+for the same current density. A shorter replica is faster by the square of
+the length ratio, but sits higher. An operating point of single diodes at
+the unit's density put 2.4u/2.4u above 2.4u/9.6u by 27 mV at tt, 35 mV at
+ss_cold, 19 mV at ff_hot, 36 mV at ss, 1.08 V, 85 C and 20 mV at ff, 1.08 V,
+-40 C, so the replica's density sets how far short of its working level the
+follower stops, and that distance grows with temperature. Runs with a 0.3 us
+ramp (scratch copies of the start-up deck, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica and copy
+     - ss_cold
+     - tt
+     - ff_hot
+   * - 48 fingers (a sixth of the density)
+     - 0.853 us
+     - 0.854 us
+     - 0.801 us
+   * - 40 fingers
+     - 0.841 us
+     -
+     - 0.797 us
+   * - 32 fingers (a quarter)
+     - 0.803 us
+     - 0.834 us
+     - 0.793 us
+   * - 24 fingers (a third)
+     - 0.740 us
+     - 0.824 us
+     - 0.787 us
+
+24 fingers sets the replica about 6 mV above the line's working level at
+ss_cold, so 32 was kept. The follower first leaked 1.3 nA at ff_hot in
+power-down through Mbe (4u/0.5u) and itself. Mbe is now 1u/2u, which carries
+the follower's start-up current at ss_cold with no change in the start-up
+time (0.806 us against 0.803 us), and the bias block's power-down current
+rose by 0.46 nA in all (start-up deck held with EN low at ff_hot, analog
+blocks only, 381.8 nA before and 382.3 nA after, scratch). With 1 uA into
+IBIAS the analog supply after start-up at tt rose by 1.24 uA (56.69 uA to
+57.93 uA, start-up deck at tt, code 64, scratch), the current of Mkp and
+its drain's channel-length modulation.
+
+At the crossings the 0.3 us ramp read 1.033 us at ss, 1.08 V, 85 C (tail
+0.878 us), a miss. There the IBIAS line itself settles last: with 0.8 uA at
+85 C it closes its last millivolts with a time constant of about 145 ns, the
+DAC line follows it with about the same, and the precharge does not act once
+vbt is within the replica's distance. 24 and 28 fingers gave 1.016 us and
+1.025 us there. A 0.2 us ramp read 0.958 us and a 0.1 us ramp 0.887 us, so
+the rule's rise time is 0.2 us, which a reference that is already running
+and switched by EN can meet.
+
+With the 0.2 us ramp two more replicas were tried at ss_hot and ss_cold
+(scratch copies). 24 fingers of 2.4u/2.4u read 0.937 us and 0.664 us, which
+gains 21 ns at ss_hot for a replica that sits above the line's working level
+at ss_cold. 32 fingers of 2.4u/4.8u at half the unit's density, whose
+distance from the working level varies less with temperature (operating
+points put 2.4u/4.8u 8 to 17 mV above the unit), read 0.968 us and 0.787 us
+(0.748 us at tt, 0.641 us at ff_hot), because the longer replica is only
+about a third as fast as the short one. 32 fingers of 2.4u/2.4u stay.
+
+.. list-table:: Start-up bench, 0.8 uA rising over 0.2 us, 2 pF, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - settle_us
+     - tail
+     - CPU time
+   * - tt
+     - 0.737
+     - 0.597
+     - 20.9 s
+   * - ss_cold
+     - 0.741
+     - 0.609
+     - 15.9 s
+   * - ff_hot
+     - 0.639
+     - 0.514
+     - 23.6 s
+   * - ss_hot
+     - 0.958
+     - 0.793
+     -
+   * - ff_cold
+     - 0.653
+     - 0.534
+     -
+   * - ss_cold_bcs
+     - 0.739
+     - 0.606
+     -
+   * - ff_hot_wcs
+     - 0.639
+     - 0.514
+     -
+
+The three corners are ``signoff sim signoff/flutail.toml startup --corner
+C``, and the crossings ``signoff sim signoff/crossings/flutail_crossings.toml
+startup --corner ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs --samples 0 -j 1``
+(60.6 s of CPU for the four), all on commit a099beb. CPU times are
+/usr/bin/time on ``signoff sim``, user plus system, with the core's
+extraction. ss_hot holds 4 % of margin.
+
+The replica loop's phase margin fell by about 0.4 deg at every corner (59.2,
+62.7 and 55.1 deg at tt, ss_cold and ff_hot, loop bench).
+
+The benches whose rows the precharge can move were run again on commit
+a099beb's circuit, one corner at a time with ``signoff sim
+signoff/flutail.toml BENCH --corner C`` (trim with ``--samples 0``, cal with
+its 8 samples), two runs at once while other simulations shared the machine.
+CPU times are /usr/bin/time on ``signoff sim``, user plus system, with the
+core's extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - delay, tpd_ns
+     - 25.67 ns (142 s)
+     - 24.30 ns (136 s)
+     - 27.58 ns (139 s)
+   * - trim, range_mv and step_mv
+     - 29.8 and 0.48 mV (180 s)
+     - 23.7 and 0.40 mV (212 s)
+     - 37.12 and 0.60 mV (162 s)
+   * - trim, slope_mv
+     - 60.08 mV
+     - 47.76 mV
+     - 74.82 mV
+   * - cal, offset_mv (8 samples)
+     - 0.045 to 0.523 mV (337 s)
+     - 0.015 to 0.330 mV (318 s)
+     - 0.256 to 0.539 mV (345 s)
+   * - cal, temp_offset_mv (8 samples)
+     - 0.012 to 0.477 mV
+     - 0.030 to 0.700 mV
+     - 0.094 to 0.852 mV
+   * - loop, pm_deg (worst of three)
+     - 59.23 deg
+     - 62.69 deg
+     - 55.07 deg
+   * - handover, tpd_ns (errors 0)
+     - 7.41 ns
+     - 6.97 ns
+     - 8.12 ns
+   * - cmshift, shift_mv
+     - 0.0094 mV
+     - 0.0464 mV
+     - 0.0106 mV
+   * - model, delay_err_pct
+     - 5.55 %
+     - 7.99 %
+     - 4.49 %
+
+Without mismatch every figure is that of the circuit before, within its
+last printed digit (the trip point at tt and 0.8 V reads -0.2897 mV against
+-0.2900 mV with the new devices and their wire loads deleted from a
+scratch copy of the same deck). The cal samples moved (the largest offset at
+ff_hot from 0.50 to 0.54 mV, the largest temperature offset at ss_cold from
+1.07 to 0.70 mV and at ff_hot from 0.70 to 0.85 mV). Since the circuit
+without mismatch did not move, this points to the new devices shifting the
+mismatch draws of the devices after them, so that each sample is a
+different part. That was not checked further. func and pd were not run here. The analog supply rose by
+1.24 uA at tt, so active_current should read about 59.2 uA, and the
+precharge adds about 0.5 nA to powerdown_current at ff_hot.
+
+Offset after a temperature move claimed from 8 samples
+------------------------------------------------------
+
+The datasheet said that a part calibrated at one end of the temperature
+range "stays within the 2 mV limit" at the other, from the 8 samples of the
+far-temperature row, whose largest pre-trim offset is 3.17 mV. The trim's
+input-referred weight goes as I/gm and rises with absolute temperature,
+while the pair's threshold mismatch does not move, so every part keeps a
+share of its pre-trim offset after a move, and the parts beyond the 8
+samples were not bounded.
+
+``make records`` now records the drift on the model. Each process runs at
+its supply of the specification's corners (ss 1.08 V, tt 1.2 V, ff 1.32 V)
+from -40 C to 85 C every 10 C and at 85 C, in corners declared in
+signoff/records/flutail_records.toml (typed out by
+scripts/records_corners.tcl, which includes signoff/flutail.toml and reuses
+ss_cold and ff_hot). For each drawn offset, taken as threshold mismatch and
+added to the model's own offset at each temperature, the code is found at
+one temperature and the trip point read with the parameters of every other.
+At -40 C and 85 C the code comes from the logic on the model (records_tb),
+in between from a search that decides each trial on the model's trip point;
+the two agree on all 6000 codes at the six ends.
+
+Calibrated at -40 C and read at 85 C a part keeps -0.46, -0.47 and -0.50 of
+its pre-trim offset at ss, tt and ff, and calibrated at 85 C and read at
+-40 C +0.32, +0.32 and +0.34 (least-squares slopes, 10 000 offsets, sigma
+1.61 mV). The same warming move puts 1.0 %, 1.3 % and 2.1 % of parts over
+2 mV, with a worst of -3.36 mV at ff.
+
+The first rule came from the 1000 offsets of the records, where 99.9 % leaves
+a single part: every move up to 115 C then held 2 mV. A second draw of
+10 000 offsets (seed 11), with the search on the trip points at every
+temperature, gives 90 C for 2 mV (first break at 95 C, ff, 22 parts) and
+30 C for 1 mV (first break at 35 C, ff, 42 parts; at 30 C ff has exactly 10
+parts, the bar). The datasheet states the rule from the wider draw, the
+shares from the same run, and no longer claims 2 mV across the whole range.
+The shares scale with the sigma, which rests on 8 samples.
+
+A first run of the script wrote both drift tables to drift_ff.csv, because
+the loop that prints the table by size of move reused the variable that held
+the draw's name. The printed summary was not affected. The loop variable is
+renamed, the test now checks the table's name and row count, and the
+figures above are from a fresh ``make records RECORDS_JOBS=2`` on commit
+5428327 (2026-12-26).
+
+CPU of the first, step-by-step run on the same circuits and model: the trim
+bench at tt with 8 samples 1606 s (859 s wall, two at once), the model
+bench at 43 corners 1062 s (536 s wall, two at once), the script 728 s
+(Icarus, one at a time), of which the draw of 10 000 offsets is about 30 s.
+
+Model decided below the common-mode floor
+-----------------------------------------
+
+With both inputs below the floor the circuit's pair loses its current to the
+floor input M1Rc, and the trim current alone moves d2, so the decision rests
+on the trim code, while flutail_model still decided on the differential with
+its normal delay.
+
+The model bench now reads vfl from the block deck (benches/model_blocks.cir,
+the loop's vfl at the operating point at the trip) into the parameter file:
+452.5 mV at tt, 503.2 mV at ss_cold and 405.0 mV at ff_hot. The reader
+refuses a floor outside 0 to 0.65 V, and the model one at or above 0.8 V.
+While both gates lie below vfl (the inputs, or VCM during calibration) the
+model drives its signal current to zero and cmp to x, so OUT is x while RDY
+is high. The stage delay restarts at the return, so the first decision after
+it is never earlier than the stage delay.
+
+The logic bench gains the case floor: after RDY both inputs go to VSS for
+1 us twice, and OUT must be x in all 100 samples of each and right 150 ns
+after the return to +3 mV and to -3 mV; one input at VSS at a time must give
+a known and right OUT. The previous model fails the two unknown checks
+(known in 100 of 100 samples); the new one passes all 16 checks, in RTL and
+in the netlist. The reset test still reads 0 unknown of 1513 samples.
+``signoff sim signoff/flutail.toml logic``: 0 failures, 0 unknown, 15.5 s.
+
+The model bench, rerun with the new model, reads a model_delay of 5.55 %,
+7.99 % and 4.49 % at tt, ss_cold and ff_hot, the figures of the CI run, and
+19.35, 16.05 and 22.45 ns for model_delay_limit. Over the 43 corners of the
+records it reads 3.52 % to 9.23 %, the largest at ss, 1.08 V and 40 C, and
+8.2 % to 9.2 % at every ss temperature above -40 C. That is inside the 10 %
+limit but closer to it than any corner of the specification. The bench alone
+takes 23.0 s at tt (``signoff sim signoff/flutail.toml model --corner tt``,
+with signoff's own start-up).
+
+The planted faults still fail, each run once by hand in a copy of commit
+c8923f8 with its patch applied and rebuilt: weak_iref reads 145.15 ns for
+model_delay_limit at tt (37.8 s), and sar_keep_bit reads 64 failures on the
+logic bench (16.5 s), against 56 before, because the new case adds four
+failures in each view (wrong code, and wrong decisions after it).
+
+Trim bench's sweeps
+-------------------
+
+The trim bench found each of the 128 trip points with a coarse DC sweep over
+plus and minus 60 mV in 2 mV steps and a fine one over plus and minus 1.2 mV
+in 20 uV steps, 182 points for each code. It took 185.6 s of CPU at tt and
+185.4 s at ff_hot, and six runs of it (three rows, three for the planted
+fault trim_polarity) made it the third largest cost of CI. Fewer points
+gained little: a coarse sweep of 25 points about the predicted trip point
+and a fine one of 26 cut the points by 3.2 and the CPU only to 129.6 s,
+because each DC sweep starts with a full operating point of about 0.4 s.
+
+Each code now gets one sweep of plus and minus 1 mV in 20 uV steps about
+the trip point that the last two codes predict (twice the last less the one
+before), and the two-step search over the whole range only where that finds
+no crossing, as at codes 0 and 1. The run takes 84.0 s at tt (``signoff sim
+... trim --corner tt --samples 0``, /usr/bin/time, user plus system) and
+95.6 s at ss_cold and ff_hot each with two runs at once. The trip points
+agree with the old search within 0.01 mV at tt and ff_hot, the sweeps' grid
+(the largest step at ff_hot reads 0.61 mV against 0.60 mV, the same step on
+another grid). With the planted fault trim_polarity the slope reads -60.09
+mV at tt, as before, in 88.1 s. A code whose search finds no trip point at
+all stops the run.
+
+Function bench's decisions
+--------------------------
+
+The step limit stays (whole-circuit runs stop at logic events), so the
+function deck's simulated time was cut where it measured nothing. Its
+twelve decisions were 200 ns apart from 0.55 us after RDY. They now come
+160 ns apart from 0.15 us after RDY, each still read 150 ns after its input
+changed, so the deck ends at 7.6 us in place of 8.4 us. The active current
+is averaged over the same twelve decisions.

@@ -279,6 +279,29 @@ the first.
      - startup bench (row startup at every corner, and at the crossings by
        ``make crossings``); function deck with the bias and VCM switched
        on at EN (``make datasheet-runs``)
+   * - 33
+     - A clean-clone CI run took 1822 s of wall time and 9063 s of CPU on 8
+       cores, past both aims before more rows come. The whole-circuit decks
+       (func at three corners, pd at ff_hot) were half the CPU and carried a
+       200 ps step limit, the logic's netlist held cells only with no wire
+       load, and pd ran only with a load on the precharge's gate chosen
+       because it converged.
+     - blocks the next rows, and a CI that any change can stop
+     - Every net of flutail_ctrl and of the always-on cells carries 1 fF
+       for each cell input on it, the mean of the routed flow's extraction,
+       and gclk is driven by a buf_4 (the one AND drove 21 clock pins). C5
+       on follow is 4 fF by the same rule, and pd also runs with 2 fF. The
+       bench buffers' inputs switch in 100 ps, which cured the stops at the
+       clock's edges. The step limit and reltol 1e-4 stay, because ngspice
+       retries a failed time point of the compiled models from the diverged
+       iterate, and every longer step or looser tolerance that was run
+       stopped at some corner (design notes, whole-circuit runs stop at
+       logic events). The time comes from elsewhere: func's twelve
+       decisions are 160 ns apart from just after RDY (7.6 us in place of
+       8.4 us), pd ends 0.2 us sooner, and the trim bench searches each
+       code about the trip point that the last two predict (84 s in place
+       of 186 s at tt), which also shortens the planted faults' phase.
+     - CI log, recorded in the README
    * - 34
      - With both inputs below the floor the transistors' decision rests on
        the trim code, while the model decided on the differential with
@@ -291,11 +314,14 @@ the first.
        and right 150 ns after each return; one input at VSS stays known)
 
 Finding 18's pin rule gave way to finding 22: IBIAS may now turn on at the
-same edge as EN. Findings 20 to 22 and 27 come from a reading of the design
-as built, whose cases were then run on the project's own decks, and of its
-next plan. The other findings of that reading (the trim step with mismatch,
-the centred residual, the clock after RDY and the hysteresis pins) are not
-built yet.
+same edge as EN, and finding 32 gives the current its accuracy and rise
+time. Findings 20 to 22 and 27 come from a reading of the design as built,
+whose cases were then run on the project's own decks, and of its next plan.
+The other findings of that reading (the trim step with mismatch, the centred
+residual, the clock after RDY and the hysteresis pins) are not built yet.
+Findings 30 to 34 come from a reading of the comparator in use as built,
+whose cases were then run on the project's own decks and on a clean-clone CI
+run.
 
 One finding was rejected. It counted offset_pretrim as 24 runs, but a row
 with samples and no corners runs at the typical corner alone, so it is 8

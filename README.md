@@ -120,7 +120,7 @@ benches carry holds.
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | INP, INN | analog in | Inputs, any level from VSS to VDD. The figures hold for a common mode of 0.65 V to 0.9 V, and OUT recovers within 50 ns when the inputs return to that range. Open while EN is low. |
 | VCM | analog in | Calibration common mode, 0.8 V. Draws only switch charge. May turn on at the same edge as EN. |
-| IBIAS | analog in | Bias current, 1 uA into the pin, through a line of up to 2 pF. May turn on at the same edge as EN, and may be off while EN is low. Clamped to VSS while EN is low. |
+| IBIAS | analog in | Bias current, 1 uA plus or minus 20 % into the pin, through a line of up to 2 pF. May turn on at the same edge as EN, and may be off while EN is low. Clamped to VSS while EN is low. |
 | EN | in | Enable. Low resets the logic, removes its supply, powers the analog down and forces OUT and RDY low. |
 | CLK | in | 10 MHz clock. May keep running while EN is low. |
 | OUT | out | Comparator output, low until RDY |
@@ -133,13 +133,14 @@ simulate a part that breaks them.
 | Rule | Reason |
 |---|---|
 | EN low for at least two CLK cycles after VDD is valid | The flops power up at random. With EN high during the supply ramp the clock gate can stay shut with RDY high. |
-| IBIAS and VCM on from the rising edge of EN until EN falls, IBIAS through a line of up to 2 pF | The start-up wait is a fixed 12 cycles. The bias block precharges the IBIAS line at enable, so the bias settles within the start-up time, but a bias that is turned on later, or off before EN falls, leaves a wrong code with RDY high. |
+| IBIAS and VCM on from the rising edge of EN until EN falls. IBIAS between 0.8 uA and 1.2 uA through a line of up to 2 pF, and from the rising edge of EN at least its final value times t / 0.2 us (a linear ramp over 0.2 us is the slowest allowed) | The start-up wait is a fixed 12 cycles. The bias block precharges the IBIAS line and the DAC's gate line at enable, and the start-up bench holds its 1 us at 0.8 uA, 2 pF and a 0.2 us ramp. A bias that rises more slowly, is turned on later, or is off before EN falls leaves a wrong code with RDY high. |
 
 ## Operation
 
 EN high turns on the logic's supply header, the bias and the replica loop at
 once, and the bias block precharges the IBIAS line to just below its working
-voltage, after which the pin's current alone holds it. The clock gate passes CLK, and the reset synchroniser releases
+voltage, after which the pin's current alone holds it, and the DAC's gate
+line to just below its own. The clock gate passes CLK, and the reset synchroniser releases
 flutail_ctrl two cycles later with cal high, so the pair's gates sit at VCM.
 After a start-up wait of 12 cycles the search runs seven trials of five cycles
 each from the most significant bit, starting at code 64. In the first cycle of
@@ -182,8 +183,8 @@ that names it.
 | `make search-codes` | runs the logic's search and the played one with three mismatch samples at tt and writes doc/search_codes.txt, outside CI |
 | `make layout-png` | draws doc/flutail_core.png from the core's GDS |
 | `make flow` | runs the kit's OpenROAD flow on flutail_ctrl into build/flow, as the flow bench does |
-| `make records` | runs calibration on the model over 1000 offsets at each corner (doc/records.rst), outside CI |
-| `make datasheet-runs` | runs the tail current against common mode for the datasheet, and the start-up with no line on IBIAS, outside CI |
+| `make records` | runs calibration on the model over 1000 offsets at each corner, and the offset after a move of temperature (doc/records.rst), outside CI |
+| `make datasheet-runs` | runs the tail current against common mode for the datasheet, the start-up with no line on IBIAS, and the function bench with the bias and VCM switched on at EN, outside CI |
 | `make datasheet-plots` | draws the datasheet's plots from the last `signoff run` of flutail.toml, the datasheet runs and the records |
 
 `make check` runs `signoff run signoff/flutail.toml` whole, and `.ci/run` is
@@ -201,9 +202,9 @@ drawn core), runs `make rules` and `make test`, and prints signoff/pending.
 | rtl/ | flutail_ctrl in SystemVerilog |
 | model/ | flutail_model, the real-number model of the analog blocks, and flutail, the IP's pins around the always-on logic, flutail_ctrl and the model |
 | flow/ | the configuration, constraints and timing script of the OpenROAD flow |
-| scripts/ | synthesis (synth.tcl), the writer of the logic's SPICE netlist (logic_spice.tcl), the layout rules (layout_rules.tcl), the reader of the drain capacitances (drain_caps.tcl), the table of search codes (search_codes.tcl), the flow's runner and report reader (flow.tcl, flow_figures.tcl) and the records (records.tcl) |
-| benches/ | ngspice decks, the model bench and the logic bench with their testbenches, the played search that the trip, hand-over and overload decks include, the start-up deck that the start-up benches with and without a line include, the split-ground blocks that the start-up, trim and model decks include, and the routines that read the decks' output (table.tcl holds their shared reader) |
-| signoff/ | the configurations, the locked limits, the pending list, the crossings in signoff/crossings/ and the datasheet's runs in signoff/datasheet/ |
+| scripts/ | synthesis (synth.tcl), the writer of the logic's SPICE netlist with its wire loads (logic_spice.tcl), the layout rules (layout_rules.tcl), the reader of the drain capacitances (drain_caps.tcl), the table of search codes (search_codes.tcl), the flow's runner and report reader (flow.tcl, flow_figures.tcl) and the records with their corners (records.tcl, records_corners.tcl) |
+| benches/ | ngspice decks, the model bench and the logic bench with their testbenches, the played search that the trip, hand-over and overload decks include, the start-up deck that the start-up benches with and without a line include, the function deck that func and the datasheet's run with the bias switched at EN include, the split-ground blocks that the start-up, trim and model decks include, and the routines that read the decks' output (table.tcl holds their shared reader) |
+| signoff/ | the configurations, the locked limits, the pending list, the crossings in signoff/crossings/, the datasheet's runs in signoff/datasheet/ and the records' corners in signoff/records/ (written by scripts/records_corners.tcl) |
 | tests/ | tests of the routines, the scripts and the netlist writer, their cases, and the planted faults |
 | doc/ | datasheet with its plots and their script (plot_datasheet.tcl), design notes, design review, crossings, records, the recorded search codes, the layout's picture and its script |
 
