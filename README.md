@@ -203,7 +203,7 @@ drawn core), runs `make rules` and `make test`, and prints signoff/pending.
 | model/ | flutail_model, the real-number model of the analog blocks, and flutail, the IP's pins around the always-on logic, flutail_ctrl and the model |
 | flow/ | the configuration, constraints and timing script of the OpenROAD flow |
 | scripts/ | synthesis (synth.tcl), the writer of the logic's SPICE netlist with its wire loads (logic_spice.tcl), the layout rules (layout_rules.tcl), the reader of the drain capacitances (drain_caps.tcl), the table of search codes (search_codes.tcl), the flow's runner and report reader (flow.tcl, flow_figures.tcl) and the records with their corners (records.tcl, records_corners.tcl) |
-| benches/ | ngspice decks, the model bench and the logic bench with their testbenches, the played search that the trip, hand-over and overload decks include, the start-up deck that the start-up benches with and without a line include, the function deck that func and the datasheet's run with the bias switched at EN include, the split-ground blocks that the start-up, trim and model decks include, and the routines that read the decks' output (table.tcl holds their shared reader) |
+| benches/ | ngspice decks, the model bench and the logic bench with their testbenches, the played search that the trip, hand-over and overload decks include, the start-up deck that the start-up benches with and without a line include, the two halves of the function deck that func and the datasheet's run with the bias switched at EN include, the split-ground blocks that the start-up, trim and model decks include, and the routines that read the decks' output (table.tcl holds their shared reader) |
 | signoff/ | the configurations, the locked limits, the pending list, the crossings in signoff/crossings/, the datasheet's runs in signoff/datasheet/ and the records' corners in signoff/records/ (written by scripts/records_corners.tcl) |
 | tests/ | tests of the routines, the scripts and the netlist writer, their cases, and the planted faults |
 | doc/ | datasheet with its plots and their script (plot_datasheet.tcl), design notes, design review, crossings, records, the recorded search codes, the layout's picture and its script |
