@@ -12,10 +12,7 @@ VIO vio 0 {vdd}
 xdut VDD 0 INP INN VCM IBIAS EN CLK OUT RDY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 flutail
 
 * clock and enable through kit buffers
-* the buffers' inputs switch in 100 ps, as from a kit cell. a 1 ns ramp held
-* the first stage in mid-swing while the solver's step grew, and the step that
-* then spanned the logic's clock edge failed for good.
-Vclk clk_src 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
-Ven en_src 0 pwl(0 0 320n 0 320.1n {vdd})
+Vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Ven en_src 0 pwl(0 0 320n 0 321n {vdd})
 xclk_buffer CLK clk_src vio 0 sg13g2_buf_2
 xen_buffer EN en_src vio 0 sg13g2_buf_2

@@ -8,17 +8,17 @@ flutail power-down bench
 VDD VDD 0 {vdd}
 VIO vio 0 {vdd}
 
-* clock runs throughout, and the buffers' inputs switch in 100 ps as in func
+* clock runs throughout
 * EN falls first 370 ns after RDY, then in the second trial of the next
 * enable (code 32), where cmp is high at ff_hot without mismatch. the next
 * enable starts as the first window closes.
-Vclk clk_src 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
-Ven en_src 0 pwl(0 0 320n 0 320.1n {vdd} 6.02u {vdd} 6.0201u 0 7.22u 0 7.2201u {vdd} 9.32u {vdd} 9.3201u 0)
+Vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Ven en_src 0 pwl(0 0 320n 0 321n {vdd} 6.02u {vdd} 6.021u 0 7.22u 0 7.221u {vdd} 9.32u {vdd} 9.321u 0)
 xclk_buffer CLK clk_src vio 0 sg13g2_buf_2
 xen_buffer EN en_src vio 0 sg13g2_buf_2
 
 * bias current off only while EN is low, calibration reference always on
-Ibias 0 IBIAS pwl(0 1u 6.07u 1u 6.08u 0 7.22u 0 7.2201u 1u 9.37u 1u 9.38u 0)
+Ibias 0 IBIAS pwl(0 1u 6.07u 1u 6.08u 0 7.22u 0 7.221u 1u 9.37u 1u 9.38u 0)
 Vcm vcm_src 0 0.8
 Rcm vcm_src VCM 1k
 

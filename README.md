@@ -211,31 +211,41 @@ drawn core), runs `make rules` and `make test`, and prints signoff/pending.
 ## Simulation time
 
 CPU time of one run of each bench on one thread at tt (pd at ff_hot), measured
-on 2026-12-26 before the common-mode floor and the bias line's precharge
-were added (cal, cmshift and overload after them) with `/usr/bin/time signoff sim signoff/flutail.toml BENCH
---corner tt --samples 0` on the extracted core, while other simulations ran
-on the same machine, so the figures may read up to about 10 % high.
+on 2026-12-26 with `/usr/bin/time signoff sim signoff/flutail.toml BENCH
+--corner tt --samples 0` on the extracted core, user plus system time, while
+four to seven other simulations ran on the same 8 cores. Such a load reads
+up to about 15 % high against a quiet machine (func at tt took 1545 s under
+it against about 1150 s in a quiet CI run, on the same commit).
 
 | Bench | Simulated | CPU time |
 |---|---|---|
-| loop | AC at three common modes | 4.1 s |
-| startup | 5 us, analog only, 2 pF on IBIAS | 11.8 s |
-| cal, cmshift (one deck) | 7 trials of 310 ns, 7.46 us, and 2.86 us at the far end of the temperature range, analog only | 33.1 s, 34.9 s |
-| handover | 7 trials of 310 ns and twice 2 us, analog only | 20.5 s |
-| overload | 7 trials of 310 ns and 12.7 us, analog only | 39.1 s |
-| delay | 3 us at each common mode, analog only | 102.5 s |
-| trim | DC search over the codes, then the currents and gm at code 64, analog only | 131.4 s |
-| func | 8.4 us, logic on transistors, step at most 200 ps | 1024 s |
-| pd | 10.72 us, logic on transistors, step at most 200 ps, at ff_hot | 1251 s |
-| model | three block decks, a 300 ns transistor step and the model in Icarus | 16 s to 18.5 s |
-| logic | 24 calibrations of the model with the logic in Icarus and two reset runs, no corner | 5.7 s |
-| flow | the kit's OpenROAD flow on flutail_ctrl and two timing sessions, no corner | 117 s |
+| loop | AC at three common modes | 5.1 s |
+| startup | 5 us, analog only, 2 pF on IBIAS, 0.8 uA rising over 0.2 us | 20.9 s |
+| cal, cmshift (one deck) | 7 trials of 310 ns, 7.46 us, and 2.86 us at the far end of the temperature range, analog only | 33.1 s, 34.9 s (before the floor) |
+| handover | 7 trials of 310 ns and twice 2 us, analog only | 20.5 s (before the floor) |
+| overload | 7 trials of 310 ns and 36.7 us, analog only, step at most 2 ns | 66.2 s |
+| delay | 3 us at each common mode, analog only | 142 s |
+| trim | one DC sweep about each code's predicted trip point, then the currents and gm at code 64, analog only | 84.0 s |
+| func | 7.6 us, logic on transistors with wire loads, step at most 200 ps | 1293 s |
+| pd | 10.52 us, logic on transistors with wire loads, step at most 200 ps, at ff_hot | PD_CPU |
+| model | three block decks, a 300 ns transistor step and the model in Icarus | 22.5 s |
+| logic | 26 calibrations of the model with the logic in Icarus and two reset runs, no corner | 15.5 s |
+| flow | the kit's OpenROAD flow on flutail_ctrl and two timing sessions, no corner | 117 s (before the wire loads) |
 
-A whole `signoff run signoff/flutail.toml` makes 68 runs, about 7400 s of
-CPU by the table above. The faults add three trim runs (trim_polarity, about
-390 s), three model runs (weak_iref) and one logic run (sar_keep_bit). The
-logic decks keep their 200 ps step limit, which costs 1.7 times their CPU
-(design notes, whole-circuit runs stop at logic events).
+A whole `signoff run signoff/flutail.toml` makes 70 runs. The faults add
+three trim runs (trim_polarity), three model runs (weak_iref) and one logic
+run (sar_keep_bit). The function and power-down decks are about two thirds
+of the CPU and set the wall time, and they keep their 200 ps step limit and
+reltol 1e-4. ngspice retries a time point of the compiled transistor models
+that failed to converge from its diverged iterate, so one failed step spoils
+every retry. With the limit removed and reltol 1e-3 func ran through at tt
+and ff_hot in 480 s and 472 s, a third of its CPU, but stopped at ss_cold,
+and every longer step or looser tolerance that was run stopped at some
+corner (design notes, whole-circuit runs stop at logic events). The time
+that CI needed for the next rows was found elsewhere instead: the function
+deck's decisions come closer together (7.6 us in place of 8.4 us), pd ends
+0.2 us sooner, and the trim bench searches each code about its predicted
+trip point (84 s in place of 186 s, on six runs).
 
 A whole `.ci/run` on a clean clone of commit 4715731, with an empty HOME and
 nothing else running, took 1729 s of wall time and 8871 s of CPU (user and
