@@ -107,6 +107,14 @@ part that breaks them is not simulated.
    * - OUT is read only while RDY is high.
      - OUT is held low until the calibration ends.
 
+The function bench run with the bias at the rule's slowest (0.8 uA rising
+from zero over 0.2 us from the edge of EN, 2 pF on IBIAS) and VCM switched
+on at the same edge (func_bias_at_en, ``make datasheet-runs`` on commit
+2e867e3, extracted) found codes 64 and 63 at ss_cold and ff_hot, the codes
+found with both applied from time zero, with no wrong decision of 12 and RDY
+5.33 us after EN. That commit's function deck drove its clock and enable
+buffers from 100 ps ramps, where today's has 1 ns ramps.
+
 Operation
 ---------
 
@@ -208,8 +216,8 @@ mode 0.8 V, OUT loaded by one sg13g2_inv_1 input and 20 fF, inputs through
      - 85 C
      - bcs
 
-The figures below come from the CI job (``.ci/run``) on clean clones of
-commits 4aaf908 and 4715731 on 2026-12-26, which gave the same figures.
+The figures below come from the CI job (``.ci/run``) on a clean clone of
+commit fec99b0 on 2026-12-26.
 Each figure names its source: *extracted* is
 every block on transistors with flutail_core from its extracted layout
 (Magic, capacitance only) and the other blocks from their schematics with
@@ -231,22 +239,22 @@ and the largest of a mismatch set (8 samples).
    * - Offset after calibration
      - 8 mismatch samples
      - 2 mV max
-     - 0.04 to 0.49 mV
-     - 0.02 to 0.35 mV
-     - 0.12 to 0.50 mV
+     - 0.05 to 0.52 mV
+     - 0.01 to 0.33 mV
+     - 0.26 to 0.54 mV
      - extracted
    * - Offset after calibration, at the far end of the temperature range
      - 8 mismatch samples, code found at the corner's temperature, read at
        85 C (tt, ss_cold) or -40 C (ff_hot)
      - 2 mV max
-     - 0.15 to 0.87 mV
-     - 0.08 to 1.07 mV
-     - 0.05 to 0.70 mV
+     - 0.01 to 0.48 mV
+     - 0.03 to 0.70 mV
+     - 0.09 to 0.85 mV
      - extracted
    * - Offset before trim
      - 8 mismatch samples
      - none
-     - 0.07 to 3.17 mV
+     - 0.41 to 3.39 mV
      -
      -
      - extracted
@@ -274,9 +282,9 @@ and the largest of a mismatch set (8 samples).
    * - Trim step, input-referred
      - largest
      - 0.7 mV max
-     - 0.48 mV
-     - 0.40 mV
-     - 0.60 mV
+     - 0.49 mV
+     - 0.39 mV
+     - 0.61 mV
      - extracted
    * - Trip point, code 127 less code 0
      -
@@ -302,18 +310,35 @@ and the largest of a mismatch set (8 samples).
      - extracted
    * - Propagation delay after overload
      - 1 us at VSS, 0.2 V or VDD (one input or both), then 20 mV about the
-       trip point at 0.8 V, worst of eight cases
+       trip point at 0.8 V, or from VSS to 0.65 V and from VDD to 0.9 V,
+       worst of twelve returns
      - 50 ns max
-     - 27.9 ns
-     - 25.1 ns
-     - 32.2 ns
+     - 27.7 ns
+     - 24.9 ns
+     - 32.0 ns
+     - extracted
+   * - Propagation delay after overload, 3 mV
+     - the same excursions, then 3 mV about 0 V, worst of twelve returns
+       (reported)
+     -
+     - 58.5 ns
+     - 50.6 ns
+     - 70.1 ns
      - extracted
    * - Wrong outputs after overload
-     - same eight cases, 0.49 us after the return
+     - the twelve returns at 20 mV, 0.49 us after the return
      - 0
      - 0
      - 0
      - 0
+     - extracted
+   * - Tail gate departure after overload
+     - largest over the 24 returns, from its value before the first
+       excursion
+     - 60 mV max
+     - 28.1 mV
+     - 22.1 mV
+     - 34.5 mV
      - extracted
    * - Wrong decisions after calibration
      - 12 decisions of 3 mV and 20 mV at 0.65 V, 0.8 V and 0.9 V
@@ -332,7 +357,7 @@ and the largest of a mismatch set (8 samples).
    * - Active supply current
      - after calibration
      - 80 uA max
-     - 58.0 uA
+     - 59.8 uA
      -
      -
      - extracted
@@ -341,29 +366,29 @@ and the largest of a mismatch set (8 samples).
      - 500 nA max at ff_hot
      -
      -
-     - 416.1 nA
+     - 415.2 nA
      - extracted
    * - Replica loop phase margin
      - worst of 0.65 V, 0.8 V and 0.9 V
      - 45 deg min
-     - 59.7 deg
-     - 63.1 deg
-     - 55.5 deg
+     - 59.2 deg
+     - 62.7 deg
+     - 55.1 deg
      - extracted
    * - Start-up
-     - EN to tail and trim currents within 2 %, 2 pF on IBIAS, bias current
-       on with EN
+     - EN to tail and trim currents within 2 %, 2 pF on IBIAS, 0.8 uA
+       rising from zero over 0.2 us from the edge of EN
      - 1 us max
-     - 0.65 us
-     - 0.82 us
-     - 0.43 us
+     - 0.74 us
+     - 0.74 us
+     - 0.64 us
      - extracted
    * - Start-up
-     - same, no line on IBIAS (``make datasheet-runs``)
+     - same, no line on IBIAS (``make datasheet-runs`` on commit 2e867e3)
      - 1 us max
      - 0.59 us
-     - 0.72 us
-     - 0.44 us
+     - 0.60 us
+     - 0.54 us
      - extracted
    * - Model delay
      - 20 mV step about the trip point at 0.8 V, code 64, worse edge
@@ -396,7 +421,7 @@ temperature, while the pair's threshold mismatch does not move. A part
 calibrated at one temperature and used at another therefore keeps a share of
 its pre-trim offset, and a part with a large pre-trim offset can leave the
 2 mV limit. The row above at the far end of the temperature range is judged
-on 8 samples whose largest pre-trim offset is 3.17 mV, and does not bound
+on 8 samples whose largest pre-trim offset is 3.39 mV, and does not bound
 the parts beyond them.
 
 The shares below come from the model (``make records RECORDS_JOBS=2`` on

@@ -733,11 +733,12 @@ step in the run that went through that edge), the clock gate, the buffer and
 retry failed. The 200 ps limit kept the step short enough in the runs of
 CI, at 1.7 to 2 times the CPU.
 
-The bench's clock and enable now rise and fall in 100 ps at the inputs of
-their kit buffers, as they would from a kit cell. The IP's pins still see
-the buffers' own edges. The breakpoints at the ends of a 100 ps ramp restart
-the step at about 10 ps just as the buffer switches, so the step is short
-when the logic's edge arrives.
+The bench's clock and enable were then made to rise and fall in 100 ps at
+the inputs of their kit buffers, as they would from a kit cell, while the
+IP's pins still saw the buffers' own edges. The breakpoints at the ends of a
+100 ps ramp restart the step at about 10 ps just as the buffer switches, so
+the step is short when the logic's edge arrives. The decks went back to
+1 ns ramps later (stop in the last trial at ff_hot, below).
 
 .. list-table::
    :header-rows: 1
@@ -864,7 +865,7 @@ logic's rail coming up, the restorer and the trials' events each caused one,
 and a change anywhere moves them. Their common cause is the retry from a
 diverged iterate, which no circuit change removes, and only a short step
 keeps rare. The decks therefore keep reltol 1e-4 and the 200 ps limit, and
-take the 100 ps ramps and the loads.
+took the 100 ps ramps and the loads.
 
 The final decks (the loads, the gclk buffer, C5 of 4 fF, 100 ps ramps,
 reltol 1e-4, the 200 ps limit, and pd ending at 10.52 us) ran through at
@@ -951,6 +952,51 @@ read a different figure. With the same loads the figure moved from 416.03 nA
 (10.72 us) to 416.42 nA (10.52 us, with the ramps). The 2 % of simulated time
 saved is below the spread of CPU on the shared machine (1898.1 s for the
 final deck against 1837.6 s for the longer one).
+
+Stop in the last trial at ff_hot
+--------------------------------
+
+After the merge of the loads, the 100 ps ramps, the DAC line precharge and
+the closer decisions, func and pd at ff_hot both stopped with "timestep too
+small" at 4.78817 us, 38 ns after the clock edge that released eq in the
+seventh trial, as s2 fell through the restorer's threshold and cmp rose
+through 0.6 V. func at tt and ss_cold ran through. A copy of the function
+deck cut at 4.85 us and saving the bias and first-stage nodes showed the DAC
+line precharge at rest throughout the trial (kick at 18 mV, vbt at 94.1 mV
+within 0.1 mV, ksup at VDD), so the precharge takes no part. Each of four
+single changes ran through that instant (the same cut deck at ff_hot,
+/usr/bin/time, user plus system, with five other runs on the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result to 4.85 us
+     - CPU time
+   * - none
+     - stops at 4.78817 us
+     - 942 s
+   * - the DAC line follower Mkf deleted
+     - runs through
+     - 895 s
+   * - 100 fF in place of 10 fF on kick
+     - runs through
+     - 918 s
+   * - the bias block as before the DAC line precharge
+     - runs through
+     - 917 s
+   * - 1 ns ramps at the bench buffers' inputs, as before
+     - runs through
+     - 950 s
+
+The stop is therefore of the kind under whole-circuit runs stop at logic
+events: a fast edge inside the IP within one 200 ps step, and a change
+anywhere in the netlist moves it. The 100 ps ramps were only needed for
+runs without the step limit, which the decks keep, so the decks went back to
+the 1 ns ramps with which they had run in CI before. Every figure depends
+on the deck running through, and a circuit change can bring such a stop
+back at some corner until the solver retries a failed time point from its
+last accepted solution.
 
 Overload rows blind to a lost floor
 -----------------------------------

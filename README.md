@@ -32,27 +32,28 @@ other blocks are schematics.
 
 The datasheet (doc/datasheet.rst) describes the IP for its users, with every
 figure, its plots and the model's parameters. The figures below come from the
-CI job (`.ci/run`) on clean clones of commits 4aaf908 and 4715731 on
-2026-12-26, which gave the same figures.
+CI job (`.ci/run`) on a clean clone of commit fec99b0 on 2026-12-26.
 flutail_core is simulated from its extracted layout (Magic, capacitance only)
-in every bench, and every other block from its schematic (leaf cells
-netlisted by xschem, with junction areas and estimated wire loads). Figures
-from the model say so.
+in every bench, every other block from its schematic (leaf cells netlisted
+by xschem, with junction areas and estimated wire loads), and the logic from
+its synthesised netlist of kit cells with a wire load of 1 fF for each cell
+input on a net (the mean of the routed flow's extraction, design notes).
+Figures from the model say so.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_typ, function (wrong decisions of 12) | 0 | 0 | 0 | 0 |
 | enable_to_ready | at most 8 us | 5.33 us | 5.33 us | 5.33 us |
-| active_current | at most 80 uA at tt | 58.0 uA | | |
-| offset_cal, offset_cal_stretch (8 samples) | at most 2 mV, 1 mV | 0.04 to 0.49 mV | 0.02 to 0.35 mV | 0.12 to 0.50 mV |
-| offset_pretrim (8 samples, reported) | none | 0.07 to 3.17 mV | | |
+| active_current | at most 80 uA at tt | 59.8 uA | | |
+| offset_cal, offset_cal_stretch (8 samples) | at most 2 mV, 1 mV | 0.05 to 0.52 mV | 0.01 to 0.33 mV | 0.26 to 0.54 mV |
+| offset_pretrim (8 samples, reported) | none | 0.41 to 3.39 mV | | |
 | cm_shift | at most 2 mV | 0.009 mV | 0.046 mV | 0.011 mV |
 | trim_range | at least 20 mV | 29.8 mV | 23.7 mV | 37.1 mV |
-| trim_step | at most 0.7 mV | 0.48 mV | 0.40 mV | 0.60 mV |
+| trim_step | at most 0.7 mV | 0.49 mV | 0.39 mV | 0.61 mV |
 | delay (worst of 0.65, 0.8 and 0.9 V, codes 0, 64, 127) | at most 50 ns | 25.7 ns | 24.3 ns | 27.6 ns |
-| powerdown_current (worst of both entries) | at most 500 nA at ff_hot | | | 416.1 nA |
-| loop_stability (worst of 0.65, 0.8 and 0.9 V) | at least 45 deg | 59.7 deg | 63.1 deg | 55.5 deg |
-| startup (2 pF on IBIAS, bias current on with EN) | at most 1 us | 0.65 us | 0.82 us | 0.43 us |
+| powerdown_current (worst of both entries) | at most 500 nA at ff_hot | | | 415.2 nA |
+| loop_stability (worst of 0.65, 0.8 and 0.9 V) | at least 45 deg | 59.2 deg | 62.7 deg | 55.1 deg |
+| startup (2 pF on IBIAS, 0.8 uA rising from zero over 0.2 us from EN) | at most 1 us | 0.74 us | 0.74 us | 0.64 us |
 | model_delay (model against transistors, larger error of both edges) | within 10 % | 5.5 % | 8.0 % | 4.5 % |
 | logic_bench, logic_reset (Icarus, RTL and netlist, around the model) | 0 | 0, 0 | | |
 | flow_setup, flow_hold (routed, slow and fast Liberty, 5 % derate) | slack 0 or more | 4.70 ns, 0.124 ns | | |
@@ -65,9 +66,11 @@ Rows of the project's own, from the same run:
 | trim_slope (trip point at code 127 less that at code 0) | above 0 | 60.1 mV | 47.8 mV | 74.8 mV |
 | handover_function (wrong outputs after a hand-over with 250 mV, either sign) | 0 | 0 | 0 | 0 |
 | handover_delay (inputs 250 mV apart, 0.65 V and 0.9 V) | at most 50 ns | 7.4 ns | 7.0 ns | 8.1 ns |
-| offset_temperature (8 samples, trip point at the far end of the temperature range with the code found at the corner) | at most 2 mV | 0.15 to 0.87 mV | 0.08 to 1.07 mV | 0.05 to 0.70 mV |
-| overload_delay (1 us at VSS, 0.2 V or VDD, one input or both, back to 20 mV about the trip point) | at most 50 ns | 27.9 ns | 25.1 ns | 32.2 ns |
-| overload_function (wrong outputs after the eight overload cases) | 0 | 0 | 0 | 0 |
+| offset_temperature (8 samples, trip point at the far end of the temperature range with the code found at the corner) | at most 2 mV | 0.01 to 0.48 mV | 0.03 to 0.70 mV | 0.09 to 0.85 mV |
+| overload_delay (1 us at VSS, 0.2 V or VDD, one input or both, back to 20 mV about the trip point at 0.8 V, and from VSS to 0.65 V and VDD to 0.9 V) | at most 50 ns | 27.7 ns | 24.9 ns | 32.0 ns |
+| overload_function (wrong outputs after the twelve 20 mV returns) | 0 | 0 | 0 | 0 |
+| overload_windup (largest departure of the tail gate from its working value over the overload cases) | at most 60 mV | 28.1 mV | 22.1 mV | 34.5 mV |
+| overload_delay_3mv (the same returns at 3 mV about 0 V, reported) | none | 58.5 ns | 50.6 ns | 70.1 ns |
 | model_delay_limit (the model's delay, worse edge, model) | at most 50 ns | 19.35 ns | 16.05 ns | 22.45 ns |
 
 The drawn core passes its own configuration (signoff/core.toml) in the same
@@ -78,22 +81,34 @@ layout rules read 9.85 um for the farthest N+ area from a substrate tie
 centroids of the pair's halves, and a wiring capacitance of 3.634 fF on d1
 and 3.609 fF on d2 (at most 0.1 fF apart) in the extraction.
 
-With no line on IBIAS (`make datasheet-runs`, outside CI, on the same
-circuits) the start-up reads 0.59, 0.72 and 0.44 us at tt, ss_cold and
-ff_hot. The function deck at tt, run once by hand with 2 pF on IBIAS and
-with the bias current and VCM both switched on at the edge of EN, found the
-same code (63) with no wrong decision and RDY at 5.33 us.
+The start-up bench runs at the bias pin rule's slowest current (0.8 uA, a
+linear ramp from zero over 0.2 us from the edge of EN, 2 pF on the pin), for
+which flutail_bias precharges the DAC's gate line as well as the IBIAS line
+at enable. With no line on IBIAS (`make datasheet-runs`, outside CI, on
+commit 2e867e3, the same circuits) the start-up reads 0.59, 0.60 and 0.54 us
+at tt, ss_cold and ff_hot. The function deck with the same bias current and
+line and with VCM switched on at the edge of EN (func_bias_at_en, `make
+datasheet-runs` on commit 2e867e3, whose function deck drove its clock and
+enable buffers from 100 ps ramps where today's has 1 ns) found codes 64 and
+63 at ss_cold and ff_hot, as with the bias applied from time zero, with no
+wrong decision of 12 and RDY 5.33 us after EN.
 
 | Planted fault | Slip | Caught by |
 |---|---|---|
 | trim_polarity | trim steering swapped between d1 and d2, in the generator and the schematic | trim_slope reads -47.8 to -74.8 mV |
 | pair_centroid | pair fingers placed A A B B | the project's layout rules (pair centroid offset) |
 | weak_iref | Iref device in flutail_loop drawn as one finger of eleven | model_delay_limit reads 111.4 to 146.3 ns |
-| sar_keep_bit | the search keeps every trial bit whatever cmp says | logic_bench reads 56 failures |
+| sar_keep_bit | the search keeps every trial bit whatever cmp says | logic_bench reads 64 failures |
 
 The model's calibration over 1000 offsets at each corner (`make records`,
-outside CI, doc/records.rst, on commit 1a97f87) leaves at most 0.476, 0.378
-and 0.594 mV at tt, ss_cold and ff_hot, none over 1 mV.
+outside CI, doc/records.rst, on commit 5428327, whose 8 trim samples came
+before the DAC line precharge's devices changed the mismatch draws) leaves at
+most 0.476, 0.378 and 0.594 mV at tt, ss_cold and ff_hot, none over 1 mV. Calibrated at one
+end of the temperature range and read at the other, a part keeps 0.46 to
+0.50 of its pre-trim offset after warming and 0.32 to 0.34 after cooling
+(model, 10 000 offsets), so the datasheet asks for a new calibration after
+a temperature change of more than 90 C to hold 2 mV, and of more than 30 C
+to hold 1 mV, for 99.9 % of parts.
 
 ![flutail_core](doc/flutail_core.png)
 
@@ -214,8 +229,10 @@ CPU time of one run of each bench on one thread at tt (pd at ff_hot), measured
 on 2026-12-26 with `/usr/bin/time signoff sim signoff/flutail.toml BENCH
 --corner tt --samples 0` on the extracted core, user plus system time, while
 four to seven other simulations ran on the same 8 cores. Such a load reads
-up to about 15 % high against a quiet machine (func at tt took 1545 s under
-it against about 1150 s in a quiet CI run, on the same commit).
+up to about 35 % high against a quiet machine (func at tt took 1545 s under
+it against about 1150 s in a quiet CI run, on the same commit). func and pd
+were measured on commits 2e867e3 and 3abf786, whose decks drove the clock
+and enable buffers from 100 ps ramps where today's have 1 ns.
 
 | Bench | Simulated | CPU time |
 |---|---|---|
@@ -227,7 +244,7 @@ it against about 1150 s in a quiet CI run, on the same commit).
 | delay | 3 us at each common mode, analog only | 142 s |
 | trim | one DC sweep about each code's predicted trip point, then the currents and gm at code 64, analog only | 84.0 s |
 | func | 7.6 us, logic on transistors with wire loads, step at most 200 ps | 1293 s |
-| pd | 10.52 us, logic on transistors with wire loads, step at most 200 ps, at ff_hot | PD_CPU |
+| pd | 10.52 us, logic on transistors with wire loads, step at most 200 ps, at ff_hot | 1898 s |
 | model | three block decks, a 300 ns transistor step and the model in Icarus | 22.5 s |
 | logic | 26 calibrations of the model with the logic in Icarus and two reset runs, no corner | 15.5 s |
 | flow | the kit's OpenROAD flow on flutail_ctrl and two timing sessions, no corner | 117 s (before the wire loads) |
@@ -247,15 +264,22 @@ deck's decisions come closer together (7.6 us in place of 8.4 us), pd ends
 0.2 us sooner, and the trim bench searches each code about its predicted
 trip point (84 s in place of 186 s, on six runs).
 
-A whole `.ci/run` on a clean clone of commit 4715731, with an empty HOME and
-nothing else running, took 1729 s of wall time and 8871 s of CPU (user and
-system, by `/usr/bin/time`) on 8 cores on 2026-12-26, within the 30 minutes
-and 2.5 CPU-hours that CI aims at but with less than 5 % left on either. An
-earlier run of 4aaf908, with two hand-run simulations sharing the machine
-for part of it, took 1671 s and 8264 s. Both ended with exit status 0:
-SIGNOFF PASS for core.toml and for flutail.toml, with every row met, the four planted faults
-caught (three in flutail.toml, pair_centroid in core.toml), the layout rules
-clean, 240 of the project's 240 tests passed, and nothing on the pending
-list. pd at ff_hot is the longest run, and signoff starts it first. On a
-machine with 2 cores the same work would take about 75 minutes, by the CPU
-time.
+A whole `.ci/run` on a clean clone of commit fec99b0, with an empty HOME,
+took 2092 s of wall time and 10207 s of CPU (user and system, by
+`/usr/bin/time`) on 8 cores on 2026-12-26, with exit status 0: SIGNOFF PASS
+for core.toml and for flutail.toml, with every row met, the four planted
+faults caught (three in flutail.toml, pair_centroid in core.toml), the
+layout rules clean, 288 of the project's 288 tests passed, and nothing on
+the pending list but the CI time itself. Five hand-run simulations shared
+the machine for the last 11 minutes of that run (the end of pd and the
+planted faults). The sign-off of flutail.toml took 1855 s for its rows,
+which pd at ff_hot (started first) sets, and 215 s for the planted faults.
+That is past the 30 minutes and 2.5 CPU-hours that CI aims at, and past the
+25 minutes and 2.1 CPU-hours that the next rows need. The 4715731 run took
+1729 s and 8871 s with the decks before this change, so the same work costs
+more on this machine than on that of the earlier runs (func at tt of
+commit 26679b2 took 485 s to 2.5 us here under load, against 495 s for the
+new deck). The step limit, which sets the cost of the four whole-circuit
+runs, stays for the reason above, and the CI time stays on the pending
+list. On a machine with 2 cores the same work would take about 85 minutes,
+by the CPU time.
