@@ -46,16 +46,17 @@ whole circuit for 15 to 27 minutes each and are not run here.
 Results
 -------
 
-The figures were made on 2026-12-26 by ``make crossings``, which runs::
+The figures were made on 2026-12-26 on commit fec99b0 with the command of
+``make crossings`` at seven runs at once in place of three::
 
     signoff sim signoff/crossings/flutail_crossings.toml loop startup trim delay cal cmshift overload \
-        --corner ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs --samples 0 -j 3 --out build/crossings
+        --corner ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs --samples 0 -j 7 --out build/crossings
 
 The core's layout key was in force, so flutail_core was simulated from its
 extracted layout (capacitance only) and every other block from its schematic.
-The run took about 9 minutes of wall time with three runs at once, while
-other simulations shared the machine. The start-up bench carries 2 pF on
-IBIAS and switches the bias current on with EN.
+The run took about 6 minutes of wall time. The start-up bench carries 2 pF
+on IBIAS and feeds 0.8 uA rising from zero over 0.2 us from the edge of EN,
+the slowest that the pin rule allows.
 
 .. list-table::
    :header-rows: 1
@@ -68,22 +69,22 @@ IBIAS and switches the bias current on with EN.
      - ff_hot_wcs
    * - loop phase margin, worst of 0.65, 0.8 and 0.9 V (deg)
      - at least 45
-     - 61.0
-     - 58.0
-     - 56.8
-     - 61.6
+     - 60.7
+     - 57.5
+     - 56.3
+     - 61.2
    * - start-up, EN to tail and trim currents within 2 % (us)
      - at most 1
-     - 0.83
-     - 0.61
-     - 0.82
-     - 0.43
+     - 0.96
+     - 0.65
+     - 0.74
+     - 0.64
    * - tail and replica current (uA)
      -
      - 27.9
      - 29.2
      - 26.2
-     - 33.0
+     - 33.1
    * - DAC current (uA)
      -
      - 4.53
@@ -92,28 +93,28 @@ IBIAS and switches the bias current on with EN.
      - 5.54
    * - first-stage transconductance at code 64 (uS)
      -
-     - 128.6
+     - 128.5
      - 198.3
      - 180.1
      - 147.0
    * - trim range (mV)
      - at least 20
-     - 34.64
-     - 23.94
-     - 23.70
-     - 37.08
+     - 34.65
+     - 23.95
+     - 23.69
+     - 37.11
    * - largest trim step (mV)
      - at most 0.7
-     - 0.56
+     - 0.57
      - 0.40
-     - 0.40
-     - 0.60
+     - 0.39
+     - 0.61
    * - trim slope, trip(127) less trip(0) (mV)
      - at least 0
-     - 69.84
-     - 48.26
-     - 47.76
-     - 74.76
+     - 69.85
+     - 48.27
+     - 47.75
+     - 74.81
    * - delay, worst of three common modes and codes (ns)
      - at most 50
      - 25.7
@@ -142,28 +143,43 @@ IBIAS and switches the bias current on with EN.
        no mismatch, magnitude (mV)
      - at most 2
      - 0.072
-     - 0.263
+     - 0.262
      - 0.003
      - 0.110
-   * - delay after 1 us of common-mode overload, worst of eight cases (ns)
+   * - delay after 1 us of common-mode overload, worst of twelve returns (ns)
      - at most 50
-     - 27.0
-     - 23.5
-     - 25.0
-     - 32.4
+     - 26.9
+     - 23.4
+     - 24.8
+     - 32.2
+   * - delay after overload, the same returns at 3 mV (ns, reported)
+     -
+     - 54.7
+     - 45.7
+     - 50.5
+     - 70.0
    * - wrong outputs after the overload cases
      - 0
      - 0
      - 0
      - 0
      - 0
+   * - tail gate's largest departure over the overload cases (mV)
+     - at most 60
+     - 27.9
+     - 28.2
+     - 23.7
+     - 32.3
 
 Every row holds at every crossing. The trim window is narrowest at
 ss_cold_bcs and ff_cold (range 23.7 and 23.9 mV) and widest in step at
-ff_hot_wcs (0.60 mV), the same as at the corners ss_cold and ff_hot, because
+ff_hot_wcs (0.61 mV), the same as at the corners ss_cold and ff_hot, because
 the unit current is a fixed share of the tail and the step follows the pair's
 gm/I alone. Passives do not enter the DC paths of the trim and start-up
 benches, so ss_cold_bcs reads as ss_cold there. They move the loop, whose
-margin is lowest with bcs capacitors (56.8 deg at ss_cold_bcs against
-64.1 deg at ss_cold), where the compensation capacitor is smallest. The slowest
-start-up is that of the slow process at 85 C and 1.08 V (0.83 us).
+margin is lowest with bcs capacitors (56.3 deg at ss_cold_bcs against
+62.7 deg at ss_cold), where the compensation capacitor is smallest. The slowest
+start-up is that of the slow process at 85 C and 1.08 V (0.96 us, 4 % inside
+the limit), where the IBIAS line itself settles last with 0.8 uA into 2 pF,
+and a 0.3 us ramp of the bias current missed (1.033 us, design notes,
+start-up at the bias pin rule's slowest current).

@@ -300,8 +300,11 @@ the first.
        decisions are 160 ns apart from just after RDY (7.6 us in place of
        8.4 us), pd ends 0.2 us sooner, and the trim bench searches each
        code about the trip point that the last two predict (84 s in place
-       of 186 s at tt), which also shortens the planted faults' phase.
-     - CI log, recorded in the README
+       of 186 s at tt), which also shortens the planted faults' phase. A
+       clean-clone CI run still took 2092 s of wall time and 10207 s of CPU
+       on this machine, past the aims, so the CI time stays on the pending
+       list.
+     - CI log, recorded in the README; pending list (ci_time)
    * - 34
      - With both inputs below the floor the transistors' decision rests on
        the trim code, while the model decided on the differential with
