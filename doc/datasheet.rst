@@ -594,9 +594,8 @@ its block decks. The defaults are the tt values below.
      - 503.2 mV
      - 405.0 mV
 
-vfl is taken from the model bench of ``make records`` (commit 5428327,
-2026-12-26, extracted), since the CI runs above predate it, and that run
-reads the other parameters as above. gm_lag contains the 10 kOhm source
+The CI run of fec99b0 and the model bench of ``make records`` (commit
+5428327) read the same values. gm_lag contains the 10 kOhm source
 impedance of the benches at each input, and a chip simulation with another
 source impedance should change it.
 
@@ -616,9 +615,8 @@ while the other stays at 0.8 V must give a known and right OUT. The reset
 test samples OUT, RDY, TRIM, cal and eq every 10 ns from the first clock
 edge after reset, through three enables.
 
-The case with both inputs at VSS came after the CI runs above. ``signoff sim
-signoff/flutail.toml logic`` on commit 5428327 (2026-12-26) reads 0 failures
-and 0 unknown outputs with it.
+The CI run of fec99b0 runs every case above, the one with both inputs at
+VSS among them.
 
 .. list-table:: Logic results
    :header-rows: 1
