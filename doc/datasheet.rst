@@ -216,8 +216,8 @@ mode 0.8 V, OUT loaded by one sg13g2_inv_1 input and 20 fF, inputs through
      - 85 C
      - bcs
 
-The figures below come from the CI job (``.ci/run``) on a clean clone of
-commit fec99b0 on 2026-12-26.
+The figures below come from the CI job (``.ci/run``) on clean clones of
+commits fec99b0 and 62ebba3 on 2026-12-26, which gave the same figures.
 Each figure names its source: *extracted* is
 every block on transistors with flutail_core from its extracted layout
 (Magic, capacitance only) and the other blocks from their schematics with

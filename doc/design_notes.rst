@@ -1448,6 +1448,7 @@ changed, so the deck ends at 7.6 us in place of 8.4 us. The active current
 is averaged over the same twelve decisions. At tt the deck took 1293 s of
 CPU (commit 2e867e3, with 100 ps ramps, five other runs on the machine),
 where the 8.4 us deck with the same logic but without the DAC line
-precharge had taken 1640 s under a similar load. The CI run of fec99b0 still took 2092 s of wall time and 10207 s of
-CPU, because pd at ff_hot, the longest run at about 31 minutes, sets the
+precharge had taken 1640 s under a similar load. A clean-clone CI run
+(62ebba3, the decks of fec99b0) still took 2253 s of wall time and 10488 s
+of CPU, because pd at ff_hot, the longest run at about 33 minutes, sets the
 time of the rows, and the CI time stays on the pending list.

@@ -301,7 +301,7 @@ the first.
        8.4 us), pd ends 0.2 us sooner, and the trim bench searches each
        code about the trip point that the last two predict (84 s in place
        of 186 s at tt), which also shortens the planted faults' phase. A
-       clean-clone CI run still took 2092 s of wall time and 10207 s of CPU
+       clean-clone CI run still took 2253 s of wall time and 10488 s of CPU
        on this machine, past the aims, so the CI time stays on the pending
        list.
      - CI log, recorded in the README; pending list (ci_time)

@@ -32,7 +32,8 @@ other blocks are schematics.
 
 The datasheet (doc/datasheet.rst) describes the IP for its users, with every
 figure, its plots and the model's parameters. The figures below come from the
-CI job (`.ci/run`) on a clean clone of commit fec99b0 on 2026-12-26.
+CI job (`.ci/run`) on clean clones of commits fec99b0 and 62ebba3 on
+2026-12-26, which gave the same figures.
 flutail_core is simulated from its extracted layout (Magic, capacitance only)
 in every bench, every other block from its schematic (leaf cells netlisted
 by xschem, with junction areas and estimated wire loads), and the logic from
@@ -264,22 +265,25 @@ deck's decisions come closer together (7.6 us in place of 8.4 us), pd ends
 0.2 us sooner, and the trim bench searches each code about its predicted
 trip point (84 s in place of 186 s, on six runs).
 
-A whole `.ci/run` on a clean clone of commit fec99b0, with an empty HOME,
-took 2092 s of wall time and 10207 s of CPU (user and system, by
+A whole `.ci/run` on a clean clone of commit 62ebba3 (the circuits and
+benches of fec99b0), with an empty HOME and nothing else running, took
+2253 s of wall time and 10488 s of CPU (user and system, by
 `/usr/bin/time`) on 8 cores on 2026-12-26, with exit status 0: SIGNOFF PASS
 for core.toml and for flutail.toml, with every row met, the four planted
 faults caught (three in flutail.toml, pair_centroid in core.toml), the
-layout rules clean, 288 of the project's 288 tests passed, and nothing on
-the pending list but the CI time itself. Five hand-run simulations shared
-the machine for the last 11 minutes of that run (the end of pd and the
-planted faults). The sign-off of flutail.toml took 1855 s for its rows,
-which pd at ff_hot (started first) sets, and 215 s for the planted faults.
-That is past the 30 minutes and 2.5 CPU-hours that CI aims at, and past the
-25 minutes and 2.1 CPU-hours that the next rows need. The 4715731 run took
-1729 s and 8871 s with the decks before this change, so the same work costs
-more on this machine than on that of the earlier runs (func at tt of
-commit 26679b2 took 485 s to 2.5 us here under load, against 495 s for the
-new deck). The step limit, which sets the cost of the four whole-circuit
-runs, stays for the reason above, and the CI time stays on the pending
-list. On a machine with 2 cores the same work would take about 85 minutes,
-by the CPU time.
+layout rules clean, 288 of the project's 288 tests passed, and only the CI
+time on the pending list. The rows of flutail.toml took 1998 s, which pd at
+ff_hot (started first, about 33 minutes of CPU) sets, and the planted faults
+233 s after them. An earlier run of fec99b0, with five hand-run simulations
+sharing the machine for its last 11 minutes, took 2092 s and 10207 s with
+the same figures. That is past the 30 minutes and 2.5 CPU-hours that CI aims
+at, and past the 25 minutes and 2.1 CPU-hours that the next rows need. The
+run of 4715731 took 1729 s and 8871 s with the decks before this change, on
+the machine of that day. Here the new function deck costs about the same
+per simulated microsecond as the old one (func at tt to 2.5 us: 495 s
+against 485 s for commit 26679b2, under the same load), so the rise does not
+come from the decks' cost per microsecond, and the two machines were not
+compared directly. The step limit, which sets the cost of the four
+whole-circuit runs, stays for the reason above, and the CI time stays on the
+pending list. On a machine with 2 cores the same work would take about
+90 minutes, by the CPU time.
