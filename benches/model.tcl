@@ -5,14 +5,18 @@ source [file join $here model_params.tcl]
 namespace eval model {
     variable root [file dirname $::here]
 
+    # the delay row's conditions, and the one where model_delay is judged
+    variable common_modes {0.65 0.8 0.9}
+    variable codes {0 64 127}
+    variable main_point {0.8 64}
+
     # ngspice reports these and still exits 0
     variable failures {^\s*(error|fatal)\M|\merror:|timestep too small|simulation\(s\) aborted|no such (vector|command)|undefined parameter|unable to open|failed!|=\s*failed\s*$|is not a valid|too (few|many) parameters}
 }
 
 # a deck of the project with the corner's header, the cells and its parameters
-proc model::deck {name parameters} {
+proc model::deck {name dir parameters} {
     variable root
-    set dir [file normalize [table::folder]]
     set text [table::text [file join $root benches $name.cir]]
     set text [string map [list \
         {$SIGNOFF_HEADER} [table::setting SIGNOFF_HEADER] \
@@ -30,10 +34,10 @@ proc model::deck {name parameters} {
     return $path
 }
 
-proc model::ngspice {name {parameters {}}} {
+proc model::ngspice {name dir {parameters {}}} {
     variable failures
-    set dir [file normalize [table::folder]]
-    set deck [deck $name $parameters]
+    set dir [file normalize $dir]
+    set deck [deck $name $dir $parameters]
     set log [file join $dir $name.log]
     set start [pwd]
     cd $dir
@@ -49,19 +53,25 @@ proc model::ngspice {name {parameters {}}} {
     }
 }
 
-proc model::icarus {parameter_file trip supply} {
+proc model::compile {} {
     variable root
     set dir [table::folder]
     set binary [file join $dir model_tb.vvp]
-    set table [file join $dir model.txt]
     set log [file join $dir model_tb.log]
-    file delete $table
     if {[catch {exec iverilog -g2012 -o $binary [file join $root benches model_tb.sv] \
             [file join $root model flutail_model.sv] >$log 2>@1} message]} {
         error "iverilog failed: $message (see $log)"
     }
-    set status [catch {exec vvp -n $binary +flutail_params=$parameter_file +trip=$trip +supply=$supply \
-            +table=$table >>$log 2>@1} message]
+    return $binary
+}
+
+# the model stepped about its own trip point at a code and common mode
+proc model::icarus {binary dir parameter_file code common_mode supply} {
+    set table [file join $dir model.txt]
+    set log [file join $dir model_tb.log]
+    file delete $table
+    set status [catch {exec vvp -n $binary +flutail_params=$parameter_file +code=$code +vcm=$common_mode \
+            +supply=$supply +table=$table >$log 2>@1} message]
     set text [table::text $log]
     if {[regexp -nocase -line {^.*(fatal|error).*$} $text line]} {
         error "the model's run failed: [string trim $line] (see $log)"
@@ -89,8 +99,9 @@ proc model::edges {path supply} {
     return $result
 }
 
-# each edge's delay, the worse edge of each, and the larger error of the two edges
-proc model::compare {model transistors} {
+# each edge's delay, the worse edge of each, and the larger error of the
+# two edges, under names that end in the suffix
+proc model::compare {model transistors {suffix ""}} {
     set lines {}
     set error 0.0
     foreach edge {rise fall} {
@@ -99,16 +110,37 @@ proc model::compare {model transistors} {
         if {$theirs <= 0} {
             error "transistor delay of the $edge edge is [format %.4f $theirs] ns"
         }
-        lappend lines [format "delay_%s_ns = %.4f" $edge $ours] [format "tran_delay_%s_ns = %.4f" $edge $theirs]
+        lappend lines [format "delay_%s_ns%s = %.4f" $edge $suffix $ours] [format "tran_delay_%s_ns%s = %.4f" $edge $suffix $theirs]
         set error [expr {max($error, abs($ours - $theirs) / $theirs * 100)}]
     }
-    lappend lines [format "delay_ns = %.4f" [expr {max([dict get $model rise], [dict get $model fall])}]]
-    lappend lines [format "tran_delay_ns = %.4f" [expr {max([dict get $transistors rise], [dict get $transistors fall])}]]
-    lappend lines [format "delay_err_pct = %.4f" $error]
+    lappend lines [format "delay_ns%s = %.4f" $suffix [expr {max([dict get $model rise], [dict get $model fall])}]]
+    lappend lines [format "tran_delay_ns%s = %.4f" $suffix [expr {max([dict get $transistors rise], [dict get $transistors fall])}]]
+    lappend lines [format "delay_err_pct%s = %.4f" $suffix $error]
     return $lines
 }
 
+# the largest of the errors that compare printed
+proc model::worst {lines} {
+    set worst ""
+    foreach line $lines {
+        if {[regexp {^delay_err_pct\S* = (\S+)$} $line -> value] && ($worst eq "" || $value > $worst)} {
+            set worst $value
+        }
+    }
+    if {$worst eq ""} {
+        error "no delay error to judge"
+    }
+    return [format "delay_err_worst_pct = %.4f" $worst]
+}
+
+proc model::suffix {common_mode code} {
+    return "_[string map {. p} $common_mode]_$code"
+}
+
 proc model::main {arguments} {
+    variable common_modes
+    variable codes
+    variable main_point
     if {[llength $arguments] != 0} {
         error "usage: tclsh benches/model.tcl"
     }
@@ -116,23 +148,43 @@ proc model::main {arguments} {
     set supply [table::supply]
 
     # block runs and the parameter file
-    ngspice model_blocks
+    lassign $main_point main_cm main_code
+    ngspice model_blocks $dir [list vcm $main_cm code $main_code]
     set blocks [file join $dir blocks.txt]
     set parameters [model_params::first_stage [model_params::read_blocks $blocks] $blocks]
     set trip [dict get $parameters trip]
-    ngspice model_stage2 [list trip $trip amp [dict get $parameters signal]]
+    ngspice model_stage2 $dir [list vcm $main_cm code $main_code trip $trip amp [dict get $parameters signal]]
     set delays [model_params::stage_delays [file join $dir stage2.txt] [dict get $parameters balance] $supply]
     dict set parameters delay_rise [dict get $delays rise]
     dict set parameters delay_fall [dict get $delays fall]
     set parameter_file [file join $dir flutail_params.txt]
     model_params::write $parameter_file $parameters
+    set lines [model_params::figures $parameters]
 
-    # the same step on the model and on the transistors
-    set model [edges [icarus $parameter_file $trip $supply] $supply]
-    ngspice model_step [list trip $trip]
-    set transistors [edges [file join $dir step.txt] $supply]
-
-    return [list {*}[model_params::figures $parameters] {*}[compare $model $transistors]]
+    # the same step on the model and on the transistors at each condition
+    set binary [compile]
+    set compared {}
+    foreach common_mode $common_modes {
+        foreach code $codes {
+            set point [file join $dir [string trimleft [suffix $common_mode $code] _]]
+            file mkdir $point
+            if {[list $common_mode $code] eq $main_point} {
+                set point_trip $trip
+            } else {
+                ngspice model_blocks $point [list vcm $common_mode code $code]
+                set point_trip [lindex [dict get [model_params::read_blocks [file join $point blocks.txt]] trip] 0]
+            }
+            set model [edges [icarus $binary $point $parameter_file $code $common_mode $supply] $supply]
+            ngspice model_step $point [list vcm $common_mode code $code trip $point_trip]
+            set transistors [edges [file join $point step.txt] $supply]
+            set figures [compare $model $transistors [suffix $common_mode $code]]
+            lappend compared {*}$figures
+            if {[list $common_mode $code] eq $main_point} {
+                lappend lines {*}[compare $model $transistors]
+            }
+        }
+    }
+    return [list {*}$lines {*}$compared [worst $compared]]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

@@ -16,7 +16,7 @@ Rforce force d2 1e12
 .control
 echo "# block runs of the model bench, written by benches/model_blocks.cir" > blocks.txt
 
-* trip point at code 64
+* trip point of the code
 dc vdiff -60m 60m 2m
 meas dc coarse find v(vdiff) when v(out)={vdd/2} cross=1
 let low = coarse - 1.2m

@@ -6,12 +6,32 @@ file delete -force $scratch
 set env(SIGNOFF_VDD) 1.2
 
 # delays of the model's step with a parameter file of a case, in ns
-proc model_step {name} {
+proc model_step {name {case ""} {code 64} {common_mode 0.8}} {
     set dir [file join $::scratch $name]
     file mkdir $dir
     set ::env(SIGNOFF_DIR) $dir
-    set parameters [file join $::cases $name flutail_params.txt]
-    return [model::edges [model::icarus $parameters 0 1.2] 1.2]
+    set parameters [file join $::cases [expr {$case eq "" ? $name : $case}] flutail_params.txt]
+    return [model::edges [model::icarus [model::compile] $dir $parameters $code $common_mode 1.2] 1.2]
+}
+
+# the trip point that the testbench found, in mV
+proc model_trip {name case code} {
+    model_step $name $case $code
+    set log [table::text [file join $::scratch $name model_tb.log]]
+    if {![regexp {trip point (\S+) mV} $log -> found]} {
+        error "no trip point in the log"
+    }
+    return $found
+}
+
+proc expect_trip {name case code expected} {
+    if {[catch {model_trip $name $case $code} found]} {
+        report $name $found
+    } elseif {abs($found - $expected) > 0.001} {
+        report $name "trip point $found mV, expected $expected"
+    } else {
+        report $name ""
+    }
 }
 
 proc expect_step {name expected} {
@@ -66,6 +86,14 @@ expect_step_failure model_tb_garbled "unreadable line"
 expect_step_failure model_tb_floor "parameters out of range"
 expect_step_failure model_tb_missing "cannot read"
 
+# the testbench steps about the model's own trip point: 2 mV of offset plus
+# 50 mV atanh(0.127) either way at the ends of the code, with gm 200 uS,
+# itail 10 uA and iu 10 nA, and the same delays as without the offset
+expect_trip trip_code_127 model_tb_trip 127 8.3845
+expect_trip trip_code_0 model_tb_trip 0 -4.3845
+expect_trip trip_code_64 model_tb_trip 64 2.0500
+expect_step model_tb_trip {8.98 9.98}
+
 # the larger error of the two edges, in both orders
 expect_lines compare_rise_worse [model::compare {rise 22 fall 12} {rise 18 fall 12.5}] {
     delay_ns 22 tran_delay_ns 18 delay_err_pct 22.2222
@@ -76,6 +104,23 @@ expect_lines compare_fall_worse [model::compare {rise 12 fall 22} {rise 12.5 fal
 expect_lines compare_model_fast [model::compare {rise 10 fall 20} {rise 12 fall 18}] {
     delay_rise_ns 10 tran_delay_fall_ns 18 delay_ns 20 delay_err_pct 16.6667
 }
+expect_lines compare_suffix [model::compare {rise 10 fall 20} {rise 12 fall 18} _0p65_127] {
+    delay_rise_ns_0p65_127 10 delay_ns_0p65_127 20 delay_err_pct_0p65_127 16.6667
+}
+
+# the worst of the conditions, in both orders, and none at all
+expect_lines worst_first [list [model::worst {"delay_err_pct_0p65_0 = 12.5000" "delay_ns_0p65_0 = 40.0000" "delay_err_pct_0p9_0 = 3.2500"}]] {
+    delay_err_worst_pct 12.5
+}
+expect_lines worst_last [list [model::worst {"delay_err_pct_0p65_0 = 3.2500" "delay_err_pct_0p9_0 = 12.5000" "delay_ns_0p9_0 = 40.0000"}]] {
+    delay_err_worst_pct 12.5
+}
+if {[catch {model::worst {"delay_ns_0p65_0 = 40.0000"}} message]} {
+    report worst_none [expr {[string match "*no delay error*" $message] ? "" : $message}]
+} else {
+    report worst_none "no failure: $message"
+}
+
 if {[catch {model::compare {rise 10 fall 10} {rise 0 fall 10}} message]} {
     report compare_no_delay [expr {[string match "*rise edge*" $message] ? "" : $message}]
 } else {
