@@ -137,6 +137,11 @@ proc model::suffix {common_mode code} {
     return "_[string map {. p} $common_mode]_$code"
 }
 
+# each operating point's runs in a folder of its own
+proc model::point_folder {dir common_mode code} {
+    return [file join $dir [string range [suffix $common_mode $code] 1 end]]
+}
+
 proc model::main {arguments} {
     variable common_modes
     variable codes
@@ -147,41 +152,38 @@ proc model::main {arguments} {
     set dir [table::folder]
     set supply [table::supply]
 
-    # block runs and the parameter file
-    lassign $main_point main_cm main_code
-    ngspice model_blocks $dir [list vcm $main_cm code $main_code]
-    set blocks [file join $dir blocks.txt]
-    set parameters [model_params::first_stage [model_params::read_blocks $blocks] $blocks]
-    set trip [dict get $parameters trip]
-    ngspice model_stage2 $dir [list vcm $main_cm code $main_code trip $trip amp [dict get $parameters signal]]
-    set delays [model_params::stage_delays [file join $dir stage2.txt] [dict get $parameters balance] $supply]
-    dict set parameters delay_rise [dict get $delays rise]
-    dict set parameters delay_fall [dict get $delays fall]
-    set parameter_file [file join $dir flutail_params.txt]
-    model_params::write $parameter_file $parameters
-    set lines [model_params::figures $parameters]
-
-    # the same step on the model and on the transistors at each condition
-    set binary [compile]
-    set compared {}
+    # block runs and the transistor step at each operating point
+    set grid [dict create]
     foreach common_mode $common_modes {
         foreach code $codes {
-            set point [file join $dir [string trimleft [suffix $common_mode $code] _]]
+            set point [point_folder $dir $common_mode $code]
             file mkdir $point
-            if {[list $common_mode $code] eq $main_point} {
-                set point_trip $trip
-            } else {
-                ngspice model_blocks $point [list vcm $common_mode code $code]
-                set point_trip [lindex [dict get [model_params::read_blocks [file join $point blocks.txt]] trip] 0]
-            }
-            set model [edges [icarus $binary $point $parameter_file $code $common_mode $supply] $supply]
-            ngspice model_step $point [list vcm $common_mode code $code trip $point_trip]
-            set transistors [edges [file join $point step.txt] $supply]
-            set figures [compare $model $transistors [suffix $common_mode $code]]
-            lappend compared {*}$figures
-            if {[list $common_mode $code] eq $main_point} {
-                lappend lines {*}[compare $model $transistors]
-            }
+            set at [list vcm $common_mode code $code]
+            ngspice model_blocks $point $at
+            set blocks [file join $point blocks.txt]
+            set first [model_params::first_stage [model_params::read_blocks $blocks] $blocks $code]
+            set trip [dict get $first trip]
+            ngspice model_stage2 $point [list {*}$at trip $trip amp [dict get $first signal]]
+            ngspice model_step $point [list {*}$at trip $trip]
+            dict set grid [list $common_mode $code] [model_params::point $point $code $supply]
+        }
+    }
+    set parameters [dict get $grid $main_point]
+    set parameter_file [file join $dir flutail_params.txt]
+    model_params::write $parameter_file $parameters $grid
+    set lines [model_params::figures $parameters $grid]
+
+    # the same step on the model, about its own trip point
+    set binary [compile]
+    set compared {}
+    dict for {key -} $grid {
+        lassign $key common_mode code
+        set point [point_folder $dir $common_mode $code]
+        set model [edges [icarus $binary $point $parameter_file $code $common_mode $supply] $supply]
+        set transistors [edges [file join $point step.txt] $supply]
+        lappend compared {*}[compare $model $transistors [suffix $common_mode $code]]
+        if {$key eq $main_point} {
+            lappend lines {*}[compare $model $transistors]
         }
     }
     return [list {*}$lines {*}$compared [worst $compared]]

@@ -9,10 +9,6 @@ Vdiff vdiff 0 0
 * current into d2 for its impedance
 Itest 0 d2 dc 0 ac 0
 
-* d2 held by a source to read its capacitance; left open by 1 Tohm otherwise
-Vforce force 0 dc 0 ac 0
-Rforce force d2 1e12
-
 .control
 echo "# block runs of the model bench, written by benches/model_blocks.cir" > blocks.txt
 
@@ -75,31 +71,5 @@ foreach frequency 10 1meg
   destroy all
 end
 alter itest ac = 0
-
-* admittance of d2 held at a sixth, a half and five sixths of each level
-alter rforce = 1m
-alter vforce ac = 1
-foreach part 0.1666667 0.5 0.8333333
-  let hold = $balance + $part * ($level_low - $balance)
-  alter vforce dc = $&hold
-  ac lin 1 100k 100k
-  let y = -i(vforce)
-  let f0 = real(frequency)
-  let re0 = real(y)
-  let im0 = imag(y)
-  echo "admittance low $part $&f0 $&re0 $&im0" >> blocks.txt
-  destroy all
-end
-foreach part 0.1666667 0.5 0.8333333
-  let hold = $balance + $part * ($level_high - $balance)
-  alter vforce dc = $&hold
-  ac lin 1 100k 100k
-  let y = -i(vforce)
-  let f0 = real(frequency)
-  let re0 = real(y)
-  let im0 = imag(y)
-  echo "admittance high $part $&f0 $&re0 $&im0" >> blocks.txt
-  destroy all
-end
 .endc
 .end

@@ -1,8 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] table.tcl]
 
 namespace eval model_params {
-    # the code at which the block runs hold the DAC, and its units
-    variable code 64
     variable units 127
 
     # input overdrive of the delay step
@@ -12,16 +10,19 @@ namespace eval model_params {
     # single pole still describes it
     variable largest_phase 0.5
 
-    variable parts {0.1666667 0.5 0.8333333}
     variable scalars {trip balance level_low level_high load dac floor}
 
     # the floor must stay below the low end of the specified common mode
     variable common_mode_low 0.65
+
+    # the model's parameters: one value for the part, or one at each point
+    # of its grid of input common mode and code
+    variable part_names {gm itail iu offset vfl}
+    variable point_names {go cd2_low cd2_high vlow vhigh gm_lag delay_rise delay_fall}
 }
 
 proc model_params::read_blocks {path} {
     variable scalars
-    variable parts
     set raw [dict create]
     foreach {line_number line} [table::lines $path #] {
         set fields [regexp -all -inline {\S+} $line]
@@ -33,19 +34,13 @@ proc model_params::read_blocks {path} {
         } elseif {$kind in {input current}} {
             set key $kind
             set count 4
-        } elseif {$kind eq "admittance"} {
-            set key [lrange $fields 0 2]
-            set count 6
-            if {[lindex $fields 1] ni {low high} || [lindex $fields 2] ni $parts} {
-                error "$where: admittance at an unknown point: $line"
-            }
         } else {
             error "$where: unknown line: $line"
         }
         if {[llength $fields] != $count} {
             error "$where: [llength $fields] fields, expected $count: $line"
         }
-        set values [lmap field [lrange $fields [expr {$kind eq "admittance" ? 3 : 1}] end] {
+        set values [lmap field [lrange $fields 1 end] {
             table::number $field $where
         }]
         if {$kind in {input current}} {
@@ -73,13 +68,6 @@ proc model_params::read_blocks {path} {
             lappend missing "$kind at two frequencies"
         }
     }
-    foreach side {low high} {
-        foreach part $parts {
-            if {![dict exists $raw [list admittance $side $part]]} {
-                lappend missing "admittance $side $part"
-            }
-        }
-    }
     if {[llength $missing]} {
         error "$path: missing [join $missing {, }]"
     }
@@ -92,12 +80,10 @@ proc model_params::response {raw kind which} {
     return [lindex $points [expr {$which eq "low" ? 0 : 1}]]
 }
 
-proc model_params::first_stage {raw path} {
-    variable code
+proc model_params::first_stage {raw path code} {
     variable units
     variable overdrive
     variable largest_phase
-    variable parts
     variable common_mode_low
     foreach name {trip balance level_low level_high load dac floor} {
         set $name [lindex [dict get $raw $name] 0]
@@ -165,29 +151,11 @@ proc model_params::first_stage {raw path} {
             [expr {$common_mode_low * 1e3}]]
     }
 
-    # charge capacitance of d2 over each half of its swing, by the midpoint rule
-    foreach side {low high} {
-        set sum 0.0
-        foreach part $parts {
-            lassign [dict get $raw [list admittance $side $part]] frequency - susceptance
-            if {$frequency <= 0} {
-                error "$path: admittance at [format %g $frequency] Hz"
-            }
-            set capacitance [expr {$susceptance / (2 * acos(-1) * $frequency)}]
-            if {$capacitance <= 0} {
-                error "$path: d2 capacitance [format %.4g $capacitance] F at $part of the $side level"
-            }
-            set sum [expr {$sum + $capacitance}]
-        }
-        set cd2_$side [expr {$sum / [llength $parts]}]
-    }
-
     # offset that puts the model's trip point of this code on the measured one
     set offset [expr {$trip - $itail / $gm * 0.5 * log((1 + $share) / (1 - $share))}]
     set signal [expr {$itail * tanh($gm * $overdrive / $itail)}]
-    return [dict create gm $gm go $go itail $itail cd2_low $cd2_low cd2_high $cd2_high \
-        vlow $vlow vhigh $vhigh iu $iu offset $offset gm_lag [expr {$lag * 1e9}] vfl $floor \
-        trip $trip balance $balance signal $signal]
+    return [dict create gm $gm go $go itail $itail vlow $vlow vhigh $vhigh iu $iu offset $offset \
+        gm_lag [expr {$lag * 1e9}] vfl $floor trip $trip balance $balance signal $signal]
 }
 
 proc model_params::crossings {times values level} {
@@ -197,27 +165,49 @@ proc model_params::crossings {times values level} {
         set before [lindex $values $i]
         set after [lindex $values $i+1]
         if {$before < $level && $after >= $level} {
-            lappend found [list rise [table::interpolate $times $values $i $level]]
+            lappend found [list rise [table::interpolate $times $values $i $level] $i]
         } elseif {$before >= $level && $after < $level} {
-            lappend found [list fall [table::interpolate $times $values $i $level]]
+            lappend found [list fall [table::interpolate $times $values $i $level] $i]
         }
     }
     return $found
 }
 
-# stage 2 and restorer: d2 through balance to OUT through half the supply
-proc model_params::stage_delays {path balance supply} {
-    lassign [table::load $path {d2 out}] times d2 outputs
+# d2 driven by a current step of amp either way from the input's trip
+# point: the charge capacitance on each side of balance that brings the
+# model's d2 from its level before the step to balance in the same time,
+# C = go t / ln(1 + |v| go / amp), and stage 2 and the restorer from d2
+# through balance to OUT through half the supply
+proc model_params::stage {path balance go amp supply} {
+    lassign [table::load $path {shape d2 out}] times shape d2 outputs
+    if {$go <= 0 || $amp <= 0} {
+        error [format "%s: output conductance %.4g S and drive %.4g A must be positive" $path $go $amp]
+    }
+    set drives [crossings $times $shape 0.0]
     set edges [crossings $times $d2 $balance]
     set outputs [crossings $times $outputs [expr {$supply / 2.0}]]
+    if {[lmap edge $drives {lindex $edge 0}] ne {rise fall}} {
+        error "$path: the drive steps [llength $drives] times ([join [lmap edge $drives {lindex $edge 0}] {, }]), expected a rise and then a fall"
+    }
     if {[lmap edge $edges {lindex $edge 0}] ne {rise fall}} {
         error "$path: d2 crosses balance [llength $edges] times ([join [lmap edge $edges {lindex $edge 0}] {, }]), expected a rise and then a fall"
     }
     set result {}
-    foreach edge $edges next [lrange $edges 1 end] {
-        lassign $edge direction start
+    foreach drive $drives edge $edges next [lrange $edges 1 end] {
+        lassign $drive direction stepped
+        lassign $edge - start
         set stop [expr {$next eq "" ? Inf : [lindex $next 1]}]
         set what [expr {$direction eq "rise" ? "rising" : "falling"}]
+        set side [expr {$direction eq "rise" ? "low" : "high"}]
+        if {$start <= $stepped} {
+            error "$path: d2 crosses balance [expr {$direction eq "rise" ? "upwards" : "downwards"}] before the drive steps"
+        }
+
+        # capacitance, from d2's level before the drive leaves its own
+        set level [expr {[lindex $d2 [settled $shape [lindex $drive 2]]] - $balance}]
+        dict set result cd2_$side [expr {$go * ($start - $stepped) / log(1 + abs($level) * $go / $amp)}]
+
+        # stage 2 and restorer
         set within [lmap output $outputs {
             expr {[lindex $output 1] >= $start && [lindex $output 1] < $stop ? $output : [continue]}
         }]
@@ -230,30 +220,52 @@ proc model_params::stage_delays {path balance supply} {
         if {[lindex $within end 0] ne $direction} {
             error "$path: OUT crosses half the supply and returns after d2 $what through balance"
         }
-        dict set result $direction [expr {([lindex $within end 1] - $start) * 1e9}]
+        dict set result delay_$direction [expr {([lindex $within end 1] - $start) * 1e9}]
     }
     return $result
 }
 
-proc model_params::write {path parameters} {
+# the last sample before sample i at which a step's drive still sat at
+# its level, within a thousandth of that level
+proc model_params::settled {drive i} {
+    while {$i > 0 && abs([lindex $drive $i] - [lindex $drive $i-1]) > 1e-3 * abs([lindex $drive $i-1])} {
+        incr i -1
+    }
+    return $i
+}
+
+# every parameter of one operating point, from the block runs in its folder
+proc model_params::point {dir code supply} {
+    set blocks [file join $dir blocks.txt]
+    set parameters [first_stage [read_blocks $blocks] $blocks $code]
+    return [dict merge $parameters [stage [file join $dir stage2.txt] [dict get $parameters balance] \
+        [dict get $parameters go] [dict get $parameters signal] $supply]]
+}
+
+# the part's parameters from one point, and grid maps each point
+# {common_mode code} to its parameters; with no grid, every parameter
+# takes that one point's value
+proc model_params::write {path parameters {grid {}}} {
+    variable part_names
+    variable point_names
     set chan [open $path w]
-    foreach name {gm go itail cd2_low cd2_high vlow vhigh iu offset gm_lag delay_rise delay_fall vfl} {
+    foreach name $part_names {
         puts $chan [format "%s %.6e" $name [dict get $parameters $name]]
+    }
+    foreach name $point_names {
+        if {![dict size $grid]} {
+            puts $chan [format "%s %.6e" $name [dict get $parameters $name]]
+            continue
+        }
+        dict for {point values} $grid {
+            lassign $point common_mode code
+            puts $chan [format "%s %s %d %.6e" $name $common_mode $code [dict get $values $name]]
+        }
     }
     close $chan
 }
 
-# parameters of one corner from the block runs in a folder
-proc model_params::from_runs {dir supply} {
-    set blocks [file join $dir blocks.txt]
-    set parameters [first_stage [read_blocks $blocks] $blocks]
-    set delays [stage_delays [file join $dir stage2.txt] [dict get $parameters balance] $supply]
-    dict set parameters delay_rise [dict get $delays rise]
-    dict set parameters delay_fall [dict get $delays fall]
-    return $parameters
-}
-
-proc model_params::figures {parameters} {
+proc model_params::figures {parameters {grid {}}} {
     set lines {}
     foreach {name key scale} {
         gm_us gm 1e6  go_us go 1e6  itail_ua itail 1e6  iu_na iu 1e9
@@ -262,16 +274,26 @@ proc model_params::figures {parameters} {
         gm_lag_ns gm_lag 1  stage_rise_ns delay_rise 1  stage_fall_ns delay_fall 1  vfl_mv vfl 1e3
     } {
         lappend lines [format "%s = %.4f" $name [expr {[dict get $parameters $key] * $scale}]]
+        if {![dict size $grid] || $key ni $model_params::point_names} {
+            continue
+        }
+        set values [lmap values [dict values $grid] {expr {[dict get $values $key] * $scale}}]
+        lappend lines [format "%s_least = %.4f" $name [tcl::mathfunc::min {*}$values]]
+        lappend lines [format "%s_largest = %.4f" $name [tcl::mathfunc::max {*}$values]]
     }
     return $lines
 }
 
 proc model_params::main {arguments} {
-    if {[llength $arguments] != 0} {
-        error "usage: tclsh benches/model_params.tcl"
+    if {[llength $arguments] != 1} {
+        error "usage: tclsh benches/model_params.tcl code"
+    }
+    set code [lindex $arguments 0]
+    if {![string is integer -strict $code] || $code < 0 || $code > $model_params::units} {
+        error "code \"$code\" is not one of 0 to $model_params::units"
     }
     set dir [table::folder]
-    set parameters [from_runs $dir [table::supply]]
+    set parameters [point $dir $code [table::supply]]
     write [file join $dir flutail_params.txt] $parameters
     return [figures $parameters]
 }

@@ -54,7 +54,7 @@ Cout OUT 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 300n
+tran 0.2n 300n
 let vdiff = v(inp_src) - v(inn_src)
 wrdata step.txt vdiff v(out)
 .endc

@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-source [file join [file dirname $here] benches table.tcl]
+source [file join [file dirname $here] benches model_params.tcl]
 source [file join $here records_corners.tcl]
 
 namespace eval records {
@@ -23,7 +23,6 @@ namespace eval records {
     variable share 0.999
     variable wide_cases 10000
     variable wide_seed 11
-    variable names {gm go itail cd2_low cd2_high vlow vhigh iu offset gm_lag delay_rise delay_fall vfl}
 }
 
 # the pre-trim offsets of the trim bench's mismatch samples, in mV
@@ -65,15 +64,23 @@ proc records::draw {count sigma seed} {
     return [lrange $offsets 0 $count-1]
 }
 
+# the part's parameters of a model parameter file; the search needs none of
+# the operating point's, whose lines are read only for their numbers
 proc records::parameters {path} {
-    variable names
     set found [dict create]
     foreach {line_number line} [table::lines $path] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || [lindex $fields 0] ni $names} {
-            error "$path line $line_number: unreadable: $line"
+        set name [lindex $fields 0]
+        set where "$path line $line_number"
+        if {[llength $fields] == 2 && $name in [concat $model_params::part_names $model_params::point_names]} {
+            dict set found $name [table::number [lindex $fields 1] $where]
+        } elseif {[llength $fields] == 4 && $name in $model_params::point_names} {
+            foreach field [lrange $fields 1 end] {
+                table::number $field $where
+            }
+        } else {
+            error "$where: unreadable: $line"
         }
-        dict set found [lindex $fields 0] [table::number [lindex $fields 1] "$path line $line_number"]
     }
     foreach name {gm itail iu offset} {
         if {![dict exists $found $name]} {

@@ -86,6 +86,28 @@ expect_step_failure model_tb_garbled "unreadable line"
 expect_step_failure model_tb_floor "parameters out of range"
 expect_step_failure model_tb_missing "cannot read"
 
+# one point of the grid: 200 fF below balance at 0.9 V and code 127 doubles
+# the time constant of the rise there, 150 fF halfway to it at 0.85 V, and
+# the rest of the grid keeps 100 fF
+proc expect_point {name case code common_mode expected} {
+    if {[catch {model_step $name $case $code $common_mode} found]} {
+        report $name $found
+        return
+    }
+    set problems {}
+    foreach edge {rise fall} value $expected {
+        if {abs([dict get $found $edge] - $value) > 0.15} {
+            lappend problems "$edge [format %.3f [dict get $found $edge]] ns, expected $value"
+        }
+    }
+    report $name [join $problems {; }]
+}
+expect_point grid_point model_tb_grid 127 0.9 {15.91 9.98}
+expect_point grid_between model_tb_grid 127 0.85 {12.45 9.98}
+expect_point grid_elsewhere model_tb_grid 64 0.9 {8.98 9.98}
+expect_step_failure model_tb_off_grid "not a point of the grid"
+expect_step_failure model_tb_part_grid "gm has no grid"
+
 # the testbench steps about the model's own trip point: 2 mV of offset plus
 # 50 mV atanh(0.127) either way at the ends of the code, with gm 200 uS,
 # itail 10 uA and iu 10 nA, and the same delays as without the offset

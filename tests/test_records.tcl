@@ -56,6 +56,8 @@ report records_histogram [expr {$counts eq {-0.05 1 0 1 0.05 2} ? "" : $counts}]
 
 # parameter files
 near records_parameters [dict get [records::parameters [file join $cases model_tb_step flutail_params.txt]] gm] 2e-4 1e-12
+near records_parameters_grid [dict get [records::parameters [file join $cases model_tb_grid flutail_params.txt]] iu] 1e-15 1e-20
+fails records_parameters_part_grid {records::parameters [file join $cases model_tb_part_grid flutail_params.txt]} unreadable
 fails records_parameters_garbled {records::parameters [file join $cases model_tb_garbled flutail_params.txt]} "not a number"
 fails records_parameters_unknown {records::parameters [file join $cases model_tb_unknown flutail_params.txt]} unreadable
 
