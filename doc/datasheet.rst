@@ -259,11 +259,11 @@ and the largest of a mismatch set (8 samples).
      -
      - extracted
    * - Offset after calibration
-     - 1000 offsets, sigma 1.61 mV, worst
+     - 1000 offsets, sigma 1.48 mV, worst
      - 2 mV max
-     - 0.476 mV
+     - 0.477 mV
      - 0.378 mV
-     - 0.594 mV
+     - 0.592 mV
      - model
    * - Offset shift after calibration
      - common mode 0.65 V to 0.9 V against 0.8 V
@@ -391,18 +391,27 @@ and the largest of a mismatch set (8 samples).
      - 0.54 us
      - extracted
    * - Model delay
-     - 20 mV step about the trip point at 0.8 V, code 64, worse edge
+     - 20 mV step about the model's own trip point at 0.8 V, code 64,
+       worse edge
      - 50 ns max
-     - 19.35 ns
-     - 16.05 ns
-     - 22.45 ns
+     - 18.75 ns
+     - 15.45 ns
+     - 22.05 ns
      - model
    * - Model delay against transistors
-     - same step, larger error of both edges
+     - 20 mV step about each one's own trip point at 0.8 V, code 64,
+       larger error of both edges
      - 10 % max
-     - 5.5 %
-     - 8.0 %
+     - 2.3 %
+     - 4.0 %
+     - 2.8 %
+     - model, extracted
+   * - Model delay against transistors
+     - the same, worst of 0.65 V, 0.8 V and 0.9 V and codes 0, 64 and 127
+     - 10 % max
      - 4.5 %
+     - 7.4 %
+     - 4.6 %
      - model, extracted
 
 The stretch row, an offset after calibration of at most 1 mV, holds at every
@@ -424,11 +433,11 @@ its pre-trim offset, and a part with a large pre-trim offset can leave the
 on 8 samples whose largest pre-trim offset is 3.39 mV, and does not bound
 the parts beyond them.
 
-The shares below come from the model (``make records RECORDS_JOBS=2`` on
-commit 5428327, 2026-12-26, records document). The code is found at one end
+The shares below come from the model (``make records RECORDS_JOBS=4`` on
+the circuits and model of commit d1b1bea, 2026-12-27, records document). The code is found at one end
 of the temperature range and the trip point read at the other, with the
 model's parameters from the block decks at both temperatures, for 10 000
-offsets drawn with a sigma of 1.61 mV and taken as threshold mismatch. The
+offsets drawn with a sigma of 1.48 mV and taken as threshold mismatch. The
 share is the offset after the move divided by the pre-trim offset (a
 least-squares slope), negative where the trim overcorrects.
 
@@ -442,34 +451,34 @@ least-squares slope), negative where the trim overcorrects.
      - Parts over 2 mV
    * - ss, 1.08 V
      - -40 C to 85 C
-     - -0.46
-     - 19.8 %
-     - 1.0 %
+     - -0.47
+     - 16.9 %
+     - 0.6 %
    * - ss, 1.08 V
      - 85 C to -40 C
      - +0.32
-     - 9.1 %
-     - 0.05 %
+     - 6.9 %
+     - 0
    * - tt, 1.2 V
      - -40 C to 85 C
      - -0.47
-     - 21.6 %
-     - 1.3 %
+     - 17.9 %
+     - 0.6 %
    * - tt, 1.2 V
      - 85 C to -40 C
      - +0.32
-     - 8.4 %
-     - 0.03 %
+     - 6.5 %
+     - 0.02 %
    * - ff, 1.32 V
      - -40 C to 85 C
-     - -0.50
-     - 25.1 %
-     - 2.1 %
+     - -0.51
+     - 22.4 %
+     - 1.3 %
    * - ff, 1.32 V
      - 85 C to -40 C
-     - +0.34
-     - 9.3 %
-     - 0.12 %
+     - +0.33
+     - 6.9 %
+     - 0.02 %
 
 The offset must be recalibrated (EN low, then high) once the temperature
 has moved from that of the last calibration by more than:
@@ -488,8 +497,8 @@ The rule comes from the same run, with parameters from the block decks every
 10 C from -40 C to 80 C and at 85 C for each process. Every move between two
 of these temperatures, either way, is counted, and the rule is the largest
 change up to which no move puts more than 0.1 % of the 10 000 parts over the
-limit. At 30 C the ff process reaches exactly 0.1 % over 1 mV, and 25 C
-leaves 0.04 %. The shares scale with the sigma of the pre-trim offset, which
+limit. At 30 C the ff process puts 0.04 % over 1 mV, and 35 C breaks the
+rule with 0.26 %. The shares scale with the sigma of the pre-trim offset, which
 rests on 8 samples.
 
 Curves
@@ -530,13 +539,25 @@ has the pins of the IP and places the always-on logic, flutail_ctrl and the
 model, so a chip simulation runs the logic of the silicon. The first stage is
 a signal current itail tanh(gm vd / itail) that follows the input with the
 lag gm_lag, less the trim current (2 code - 127) iu, into the output
-conductance go and the capacitance of d2 (cd2_low below balance, cd2_high
-above it), between the levels vlow and vhigh that d2 reaches at -20 mV and
-+20 mV, and reset by eq. Stage 2 and the restorer are a threshold at balance
-with the delays delay_rise and delay_fall, and OUT is gated by RDY. While EN
-is high, cmp and OUT go unknown when IBIAS lies outside 0.5 uA to 1.5 uA
-or VCM outside 0.75 V to 0.85 V from 1 us after EN rises. Both may turn on
-with EN, and the bias block brings the bias up within that start-up time.
+conductance go and the charge capacitance of d2 (cd2_low below balance,
+cd2_high above it), between the levels vlow and vhigh that d2 reaches at
+-20 mV and +20 mV, and reset by eq. Stage 2 and the restorer are a threshold
+at balance with the delays delay_rise and delay_fall, and OUT is gated by
+RDY. While EN is high, cmp and OUT go unknown when IBIAS lies outside 0.5 uA
+to 1.5 uA or VCM outside 0.75 V to 0.85 V from 1 us after EN rises. Both may
+turn on with EN, and the bias block brings the bias up within that start-up
+time.
+
+gm, itail, iu, the offset and vfl belong to the part. The other eight
+parameters belong to the operating point, the input common mode (VCM while
+cal is high) and the trim code, and are given on a grid of 0.65 V, 0.8 V and
+0.9 V by codes 0, 64 and 127. Between the points of the grid the model
+interpolates linearly in both, and beyond its edges it holds the values of
+the nearest edge. The low level of d2 follows the common mode, because the
+pair's drain can fall only to about a threshold below its gate (at tt,
+-373 mV at 0.65 V and -189 mV at 0.9 V, code 0), and the charge capacitance
+below balance grows with the code as more DAC units are steered to d2 (at tt
+and 0.65 V, 137 fF at code 0 and 206 fF at code 127).
 
 While both inputs lie below the floor vfl (VCM during calibration), the
 floor input takes the tail current from the pair and the trim current alone
@@ -545,12 +566,30 @@ then drops its signal current, and cmp and OUT are unknown. Once either
 input rises above vfl the signal current returns with its lag, and cmp
 follows d2 again after the stage delay, counted from the return.
 
-The parameters are read from a file given by +flutail_params=FILE (one
-"name value" line each, SI units, delays in ns), and +flutail_offset=VOLTS
-sets the input offset. The model bench writes the file of each corner from
-its block decks. The defaults are the tt values below.
+The parameters are read from a file given by +flutail_params=FILE, in SI
+units with delays in ns. A line "name value" sets a parameter of the part,
+or an operating point's parameter at every point of the grid, and a line
+"name common_mode code value" sets one point of the grid. +flutail_offset=VOLTS
+sets the input offset. The defaults are the tt values of the model bench.
 
-.. list-table:: Model parameters (model bench in the CI runs above, extracted)
+The model bench writes the file of each corner from block decks at that
+corner, run at every point of the grid. The first deck finds the trip point
+of the code and reads d2 at it and 20 mV either side, the currents, the
+floor, and the first stage's transconductance and output conductance from
+d2's responses to the input and to a current at 10 Hz, with gm_lag from
+the phase at 1 MHz (benches/model_blocks.cir). The second holds the input at
+the trip point and drives d2 with the signal current at 20 mV, one way and
+then the other (benches/model_stage2.cir). cd2_low and cd2_high are the
+capacitances that bring the model's d2 from its level before each step to
+balance in the time that the transistors take, C = go t / ln(1 + |v| go /
+I), and delay_rise and delay_fall are the times from d2 through balance to
+OUT. The part's parameters are taken at 0.8 V and code 64, where the offset
+puts the model's trip point on the measured one. The bench then steps the
+transistors (benches/model_step.cir) and the model 20 mV either side of
+their own trip points at every point of the grid, so the delay figures of
+the model rows compare the two at each.
+
+.. list-table:: Model parameters at 0.8 V and code 64, with the least and largest over the grid (model bench, extracted)
    :header-rows: 1
 
    * - Parameter
@@ -561,43 +600,97 @@ its block decks. The defaults are the tt values below.
      - 161.6 uS
      - 180.1 uS
      - 147.0 uS
-   * - go
-     - 8.13 uS
-     - 9.07 uS
-     - 7.70 uS
    * - itail
      - 24.0 uA
      - 21.0 uA
      - 26.4 uA
-   * - cd2_low, cd2_high
-     - 172 fF, 85 fF
-     - 184 fF, 88 fF
-     - 169 fF, 80 fF
-   * - vlow, vhigh
-     - -273 mV, 303 mV
-     - -175 mV, 360 mV
-     - -357 mV, 223 mV
    * - iu
      - 38.5 nA
      - 34.1 nA
      - 43.6 nA
-   * - gm_lag
-     - 3.06 ns
-     - 3.10 ns
-     - 3.06 ns
-   * - delay_rise, delay_fall
-     - 4.35 ns, 4.12 ns
-     - 4.35 ns, 4.01 ns
-     - 4.56 ns, 4.42 ns
    * - vfl
      - 452.5 mV
      - 503.2 mV
      - 405.0 mV
+   * - go
+     - 8.13 uS (7.18 to 8.82)
+     - 9.07 uS (7.84 to 10.98)
+     - 7.70 uS (6.95 to 8.23)
+   * - cd2_low
+     - 164 fF (137 to 206)
+     - 168 fF (145 to 219)
+     - 163 fF (135 to 207)
+   * - cd2_high
+     - 94 fF (88 to 103)
+     - 94 fF (90 to 105)
+     - 95 fF (87 to 107)
+   * - vlow
+     - -273 mV (-385 to -189)
+     - -175 mV (-299 to -89)
+     - -357 mV (-421 to -285)
+   * - vhigh
+     - 303 mV (294 to 310)
+     - 360 mV (339 to 378)
+     - 223 mV (219 to 226)
+   * - gm_lag
+     - 3.06 ns (2.93 to 3.56)
+     - 3.10 ns (2.92 to 4.90)
+     - 3.06 ns (2.97 to 3.17)
+   * - delay_rise
+     - 4.34 ns (4.33 to 4.39)
+     - 4.34 ns (4.33 to 4.47)
+     - 4.55 ns (4.52 to 4.62)
+   * - delay_fall
+     - 4.11 ns (3.97 to 4.41)
+     - 4.00 ns (3.93 to 4.41)
+     - 4.42 ns (4.22 to 4.81)
 
-The CI run of fec99b0 and the model bench of ``make records`` (commit
-5428327) read the same values. gm_lag contains the 10 kOhm source
-impedance of the benches at each input, and a chip simulation with another
-source impedance should change it.
+gm_lag contains the 10 kOhm source impedance of the benches at each input,
+and a chip simulation with another source impedance should change it.
+
+.. list-table:: Model delay against transistors at each point of the grid, larger error of both edges (model bench, model against extracted)
+   :header-rows: 1
+
+   * - Common mode, code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.65 V, 0
+     - 3.3 %
+     - 2.0 %
+     - 4.6 %
+   * - 0.65 V, 64
+     - 1.8 %
+     - 1.4 %
+     - 2.8 %
+   * - 0.65 V, 127
+     - 2.8 %
+     - 3.7 %
+     - 2.3 %
+   * - 0.8 V, 0
+     - 2.9 %
+     - 2.4 %
+     - 4.5 %
+   * - 0.8 V, 64
+     - 2.3 %
+     - 4.0 %
+     - 2.8 %
+   * - 0.8 V, 127
+     - 3.8 %
+     - 6.2 %
+     - 2.4 %
+   * - 0.9 V, 0
+     - 2.9 %
+     - 2.0 %
+     - 4.3 %
+   * - 0.9 V, 64
+     - 3.6 %
+     - 4.3 %
+     - 2.1 %
+   * - 0.9 V, 127
+     - 4.5 %
+     - 7.4 %
+     - 3.4 %
 
 Logic
 -----

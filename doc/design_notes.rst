@@ -1452,3 +1452,70 @@ precharge had taken 1640 s under a similar load. A clean-clone CI run
 (62ebba3, the decks of fec99b0) still took 2253 s of wall time and 10488 s
 of CPU, because pd at ff_hot, the longest run at about 33 minutes, sets the
 time of the rows, and the CI time stays on the pending list.
+
+Model delay away from 0.8 V
+---------------------------
+
+The model bench compared one 20 mV step at 0.8 V and code 64, the point at
+which its block decks measured every first-stage parameter, while a chip
+simulation drives the model at any common mode and code of the delay row.
+Compared at 0.65 V, 0.8 V and 0.9 V and codes 0, 64 and 127, each about its
+own trip point, the model missed the transistors by up to 33.2 %, 40.4 % and
+27.9 % at tt, ss_cold and ff_hot, worst at 0.9 V and code 0 (model bench,
+first cut of the row model_delay_range). At ss_cold and code 64 the
+transistors' rising delay was 21.4 ns, 14.9 ns and 11.8 ns at the three
+common modes against 16.05 ns on the model at all three. d2's low level
+follows the common mode (at tt and code 0, -373 mV, -265 mV and -189 mV),
+and the charge that d2 needs grows with the code, which the model's static
+trim current does not carry.
+
+Each fit below took the block decks of every point of the grid at tt from
+the model bench's folder and reran only the model (scratch scripts, not
+committed), worst of the nine points:
+
+- vlow and vhigh of each point, the rest at 0.8 V and code 64: 16.0 %, at
+  0.9 V and code 0.
+- vlow, vhigh, go and gm_lag of each point: 16.3 %, at 0.65 V and code 0.
+- every first-stage parameter of each point, with the capacitances from the
+  admittance of d2 at 100 kHz held at a sixth, a half and five sixths of
+  each level: 19.3 %, at 0.9 V and code 127. Above balance that capacitance
+  fell with the code (104 fF at code 0 to 64 fF at code 127, 0.9 V), while
+  the transistors' falling delay rose with it (13.4 ns to 14.7 ns). The
+  admittance is a small signal about each held DC level, and a steering
+  switch closed to d2 that saturates at a high d2 would hide its cascode
+  node from it but not from a step; that cause was not traced.
+
+The capacitances now come from a transient: the stage 2 deck drives d2 with
+the signal current at 20 mV with the input held at the trip point, and
+cd2_low and cd2_high are the capacitances that bring the model's d2 from its
+level before the step to balance in the time that the transistors take,
+with delay_rise and delay_fall from the same steps. With these at each
+point the worst error read 4.5 % at tt. Taken from d2's level at the midpoint
+of the drive's 1 ns ramp instead of before it, the capacitances read
+1.4 % high, and with the stage 2 and step decks on a 0.2 ns step in place
+of 0.1 ns the bench read 5.6 %, 9.0 % and 6.1 % at the three corners; from
+the level before the ramp it reads 4.5 %, 7.4 % and 4.6 %, the last at
+ss_cold, 0.9 V and code 127, where the transistors' d2 leaves its level
+about 1 ns sooner than the model's single lag allows. The 0.2 ns step
+moved the transistor step at tt, 0.8 V and code 64 by 0.01 ns and halved
+its CPU. A grid built from the five points at 0.8 V or code 64 alone, each
+parameter the sum of its two offsets from 0.8 V and code 64, read 6.2 %,
+9.0 % and 4.6 %, so the bench measures all nine.
+
+The eight operating-point parameters now sit on the grid in the model, which
+interpolates them linearly in common mode and code and looks them up only
+when either moves: the logic bench took 99.1 s with a lookup at every 0.1 ns
+step and 17.2 s with it, against 15.5 s before the grid. model_delay at
+0.8 V and code 64 reads 2.3 %, 4.0 % and 2.8 % (was 5.5 %, 8.0 % and 4.5 %).
+The bench runs 27 decks and 9 model runs in place of 3 decks and 1, about
+185 s of CPU at each corner against 23 s before
+(``signoff sim signoff/flutail.toml model --corner tt``).
+
+Over the 43 corners of the records (``make records``) model_delay reads
+1.33 % to 4.31 % (was up to 9.23 %) and the worst of the nine points 3.54 %
+to 9.68 %, the largest at ss, 1.08 V and 60 C, 0.9 V and code 0, where the
+model's falling edge is 1.5 ns early (14.05 ns against 15.56 ns) with d2's
+low level only 77 mV below balance. That is inside the 10 % limit but
+closer to it than any corner of the specification. The logic on the new
+model ends on the same code as the search on the trip points for all 1000
+offsets at each end of the records' temperature range.

@@ -315,6 +315,12 @@ the first.
        while RDY is high. Its delay restarts when the inputs return.
      - logic bench, case floor (both inputs at VSS twice, OUT x throughout
        and right 150 ns after each return; one input at VSS stays known)
+   * - 35
+     - Away from 0.8 V and code 64 the model's delay missed the
+       transistors' by up to 40.4 %.
+     - wrong delay in chip simulations
+     - Operating-point parameters on a grid of common mode and code.
+     - model bench, row model_delay_range
 
 Finding 18's pin rule gave way to finding 22: IBIAS may now turn on at the
 same edge as EN, and finding 32 gives the current its accuracy and rise
@@ -324,7 +330,8 @@ The other findings of that reading (the trim step with mismatch, the centred
 residual, the clock after RDY and the hysteresis pins) are not built yet.
 Findings 30 to 34 come from a reading of the comparator in use as built,
 whose cases were then run on the project's own decks and on a clean-clone CI
-run.
+run. Finding 35 comes from the model compared with the transistors at every
+common mode and code of the delay row.
 
 One finding was rejected. It counted offset_pretrim as 24 runs, but a row
 with samples and no corners runs at the typical corner alone, so it is 8

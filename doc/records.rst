@@ -29,39 +29,42 @@ the ends of the temperature range to build/records/drift_records.csv and
 build/records/drift_wide.csv, and the summary to build/records/summary.txt.
 None of them is committed.
 
-The results below are from ``make records RECORDS_JOBS=2`` run on
-2026-12-26 on commit 5428327, whose circuits are those of the CI runs of
-4aaf908 and 4715731. Its model bench also reads the floor level vfl, and its
-model is unknown below that level, which no calibration here reaches. Every
-calibration reached RDY, and no case is left out.
+The results below are from ``make records RECORDS_JOBS=4`` run on
+2026-12-27 on the circuits, benches and model of commit d1b1bea, with the
+model's operating-point parameters on its grid of common mode and code. The
+model is unknown below the floor level vfl, which no calibration here
+reaches. Every calibration reached RDY, and no case is left out.
 
 Drawn offsets
 -------------
 
-The eight pre-trim offsets of the trim bench read 0.93, 3.17, 0.21, 2.67,
-1.33, 0.07, 0.39 and 0.85 mV. They are magnitudes, so their root mean square,
-1.610 mV, is taken as the sigma. Eight samples leave this sigma uncertain by
+The eight pre-trim offsets of the trim bench read 1.01, 0.89, 0.61, 0.61,
+1.67, 0.77, 3.39 and 0.41 mV. They are magnitudes, so their root mean square,
+1.483 mV, is taken as the sigma. Eight samples leave this sigma uncertain by
 about a quarter, and every share of parts below scales with it.
 
 Model parameters
 ----------------
 
+The parameters of the part, and those of the operating point at 0.8 V and
+code 64 (the datasheet gives their span over the grid):
+
 ===============  ======  =======  ======
 Parameter        tt      ss_cold  ff_hot
 ===============  ======  =======  ======
 gm (uS)          161.60  180.08   146.99
-go (uS)          8.133   9.070    7.702
 itail (uA)       23.99   20.98    26.44
-cd2_low (fF)     172.2   183.7    168.7
-cd2_high (fF)    85.3    87.9     80.4
+iu (nA)          38.50   34.09    43.65
+offset (mV)      -0.068  -0.279   0.133
+vfl (mV)         452.5   503.2    405.0
+go (uS)          8.133   9.070    7.702
+cd2_low (fF)     164.3   167.6    163.3
+cd2_high (fF)    94.0    93.6     95.4
 vlow (mV)        -273.0  -175.1   -356.8
 vhigh (mV)       302.7   359.7    222.6
-iu (nA)          38.50   34.09    43.63
-offset (mV)      -0.068  -0.279   0.133
 gm_lag (ns)      3.06    3.10     3.06
-delay_rise (ns)  4.35    4.35     4.56
-delay_fall (ns)  4.12    4.01     4.42
-vfl (mV)         452.5   503.2    405.0
+delay_rise (ns)  4.34    4.34     4.55
+delay_fall (ns)  4.11    4.00     4.42
 ===============  ======  =======  ======
 
 Residual offset
@@ -70,14 +73,14 @@ Residual offset
 =======  ==============  =========  =========  =========  ========
 Corner   Worst residual  Mean       Over 1 mV  Over 2 mV  Codes
 =======  ==============  =========  =========  =========  ========
-tt       -0.476 mV       -0.235 mV  0          0          55 to 72
-ss_cold  -0.378 mV       -0.190 mV  0          0          53 to 75
-ff_hot   -0.594 mV       -0.289 mV  0          0          57 to 70
+tt       -0.477 mV       -0.238 mV  0          0          56 to 72
+ss_cold  -0.378 mV       -0.192 mV  0          0          54 to 74
+ff_hot   -0.592 mV       -0.305 mV  0          0          57 to 70
 =======  ==============  =========  =========  =========  ========
 
 The search keeps the highest code whose trip point lies below the shorted
 input, so every residual lies between one trim step below zero and zero. The
-worst residual is therefore close to one step (0.48 mV at tt, 0.60 mV at
+worst residual is therefore close to one step (0.48 mV at tt, 0.59 mV at
 ff_hot) and not half a step.
 
 Counts of the residual in bins of 0.05 mV, by the lower edge of the bin:
@@ -85,18 +88,18 @@ Counts of the residual in bins of 0.05 mV, by the lower edge of the bin:
 ========  ===  =======  ======
 Bin (mV)  tt   ss_cold  ff_hot
 ========  ===  =======  ======
--0.60     0    0        79
--0.55     0    0        70
--0.50     48   0        95
--0.45     98   0        77
--0.40     111  68       85
--0.35     107  138      58
--0.30     115  124      80
--0.25     95   148      88
--0.20     115  147      87
--0.15     93   125      91
--0.10     117  113      103
--0.05     101  137      87
+-0.60     0    0        88
+-0.55     0    0        90
+-0.50     59   0        96
+-0.45     96   0        87
+-0.40     106  76       78
+-0.35     107  130      69
+-0.30     107  122      85
+-0.25     110  139      92
+-0.20     103  143      74
+-0.15     97   152      69
+-0.10     103  136      90
+-0.05     112  102      82
 ========  ===  =======  ======
 
 Counts of the final code:
@@ -104,29 +107,27 @@ Counts of the final code:
 ====  ===  =======  ======
 Code  tt   ss_cold  ff_hot
 ====  ===  =======  ======
-53    0    7        0
-54    0    6        0
-55    7    19       0
-56    11   24       0
-57    27   32       13
-58    33   50       27
-59    63   52       48
-60    72   66       76
-61    96   79       106
-62    119  104      137
-63    115  96       151
-64    99   79       141
-65    118  97       101
-66    83   70       96
-67    63   69       60
-68    44   47       21
-69    23   46       12
-70    9    25       11
-71    13   7        0
-72    5    7        0
-73    0    10       0
-74    0    6        0
-75    0    2        0
+54    0    9        0
+55    0    9        0
+56    11   22       0
+57    20   31       8
+58    34   45       20
+59    56   57       43
+60    80   69       78
+61    92   90       103
+62    126  104      153
+63    129  104      158
+64    109  82       152
+65    119  109      117
+66    87   65       93
+67    68   73       44
+68    37   57       13
+69    9    30       14
+70    14   17       4
+71    7    8        0
+72    2    11       0
+73    0    5        0
+74    0    3        0
 ====  ===  =======  ======
 
 Offset after a temperature move
@@ -165,12 +166,12 @@ positive after cooling.
    =======  ==========  =====  =========  =========  =========
    Process  Move        Share  Worst      Over 1 mV  Over 2 mV
    =======  ==========  =====  =========  =========  =========
-   ss       -40 to 85   -0.46  -2.044 mV  18.8 %     0.1 %
-   ss       85 to -40   0.32   -1.856 mV  8.4 %      0
-   tt       -40 to 85   -0.47  -2.270 mV  19.1 %     0.4 %
-   tt       85 to -40   0.32   -1.764 mV  8.6 %      0
-   ff       -40 to 85   -0.51  -2.396 mV  24.4 %     0.9 %
-   ff       85 to -40   0.34   -1.802 mV  8.4 %      0
+   ss       -40 to 85   -0.46  2.005 mV   15.0 %     0.1 %
+   ss       85 to -40   0.32   -1.688 mV  6.7 %      0
+   tt       -40 to 85   -0.47  -2.056 mV  17.6 %     0.2 %
+   tt       85 to -40   0.31   -1.654 mV  5.5 %      0
+   ff       -40 to 85   -0.50  -2.227 mV  19.5 %     0.8 %
+   ff       85 to -40   0.34   -1.737 mV  6.1 %      0
    =======  ==========  =====  =========  =========  =========
 
 With 1000 offsets a share of 99.9 % leaves a single part, so the tail rests on
@@ -184,12 +185,12 @@ across the whole range read:
    =======  ==========  =====  =========  =========  =========
    Process  Move        Share  Worst      Over 1 mV  Over 2 mV
    =======  ==========  =====  =========  =========  =========
-   ss       -40 to 85   -0.46  -3.102 mV  19.8 %     1.0 %
-   ss       85 to -40   0.32   -2.171 mV  9.1 %      0.05 %
-   tt       -40 to 85   -0.47  -3.175 mV  21.6 %     1.3 %
-   tt       85 to -40   0.32   -2.112 mV  8.4 %      0.03 %
-   ff       -40 to 85   -0.50  -3.355 mV  25.1 %     2.1 %
-   ff       85 to -40   0.34   -2.284 mV  9.3 %      0.12 %
+   ss       -40 to 85   -0.47  -3.046 mV  16.9 %     0.6 %
+   ss       85 to -40   0.32   -1.945 mV  6.9 %      0
+   tt       -40 to 85   -0.47  -3.048 mV  17.9 %     0.6 %
+   tt       85 to -40   0.32   -2.050 mV  6.5 %      0.02 %
+   ff       -40 to 85   -0.51  -3.232 mV  22.4 %     1.3 %
+   ff       85 to -40   0.33   -2.093 mV  6.9 %      0.02 %
    =======  ==========  =====  =========  =========  =========
 
 Every move between two temperatures of the grid, in either direction, is
@@ -203,31 +204,30 @@ the 10 000.
    Change  ss           tt           ff
    ======  ===========  ===========  ===========
    20 C    0 / 0        0 / 0        0 / 0
-   25 C    0 / 0        0 / 0        4 / 0
-   30 C    1 / 0        1 / 0        10 / 0
-   35 C    1 / 0        8 / 0        42 / 0
-   40 C    8 / 0        10 / 0       54 / 0
-   50 C    49 / 0       56 / 0       160 / 0
-   60 C    137 / 0      172 / 0      315 / 0
-   70 C    284 / 0      336 / 0      566 / 1
-   80 C    526 / 1      564 / 1      794 / 2
-   85 C    606 / 1      683 / 2      1043 / 6
-   90 C    787 / 3      834 / 3      1175 / 7
-   95 C    927 / 4      1027 / 7     1435 / 22
-   100 C   1104 / 7     1204 / 12    1517 / 26
-   110 C   1453 / 27    1586 / 30    1876 / 70
-   125 C   1977 / 101   2157 / 132   2509 / 214
+   25 C    0 / 0        0 / 0        0 / 0
+   30 C    0 / 0        1 / 0        4 / 0
+   35 C    0 / 0        2 / 0        26 / 0
+   40 C    5 / 0        6 / 0        48 / 0
+   50 C    30 / 0       44 / 0       109 / 0
+   60 C    94 / 0       109 / 0      226 / 0
+   70 C    185 / 0      234 / 0      418 / 0
+   80 C    368 / 0      425 / 1      609 / 1
+   85 C    462 / 0      540 / 1      841 / 3
+   90 C    585 / 1      645 / 2      925 / 3
+   95 C    746 / 1      822 / 3      1159 / 12
+   100 C   887 / 2      943 / 4      1246 / 11
+   110 C   1156 / 10    1250 / 15    1577 / 37
+   125 C   1689 / 58    1788 / 64    2242 / 130
    ======  ===========  ===========  ===========
 
-Moves of up to 20 C put no part over 1 mV. Every move of up to 90 C keeps
+Moves of up to 25 C put no part over 1 mV. Every move of up to 90 C keeps
 99.9 % of parts within 2 mV, and every move of up to 30 C keeps 99.9 % within
-1 mV. The first moves that break them are 95 C (ff, 22 parts over 2 mV) and
-35 C (ff, 42 parts over 1 mV). At 30 C the ff process sits exactly on the
-bar (10 parts), so the 1 mV rule has no margin on the grid, and 25 C leaves
-4 parts. On the 1000 offsets alone the same count reads 115 C for 2 mV and
-30 C for 1 mV.
+1 mV. The first moves that break them are 95 C (ff, 12 parts over 2 mV) and
+35 C (ff, 26 parts over 1 mV). At 30 C the ff process has 4 parts over 1 mV
+against the 10 allowed. On the 1000 offsets alone the same count reads
+110 C for 2 mV and 40 C for 1 mV.
 
-The moves are worst at ff and after warming, where the share reaches 0.50.
+The moves are worst at ff and after warming, where the share reaches 0.51.
 A smaller pre-trim offset is the only cure within this DAC, because its unit
 is a fixed share of the tail and follows the same I/gm.
 
@@ -240,9 +240,10 @@ The script runs the tt set at both steps, and all 1000 codes agree.
 Run time
 --------
 
-``make records RECORDS_JOBS=2`` took 3601 s of CPU time (user and system, by
-``/usr/bin/time``) and 2269 s of wall time. In an earlier run of the three
-steps one by one on the same circuits and model, which gave the same
-summary, the trim bench took 1606 s (eight samples and the nominal run,
-859 s of wall time), the model bench 1062 s for its 43 corners (536 s), and
-the script 728 s, of which the draw of 10 000 offsets takes about 30 s.
+``make records RECORDS_JOBS=4`` took about 63 minutes of wall time, with a
+model bench and the project's tests running beside it for part of that
+time; its CPU time was not measured. The model bench now runs 27 decks at
+each of its 43 corners (about 180 s of CPU at tt), so it takes most of the
+run. In an earlier run on the model bench of three decks, ``make records
+RECORDS_JOBS=2`` took 3601 s of CPU time and 2269 s of wall time, with the
+script at 728 s, of which the draw of 10 000 offsets takes about 30 s.

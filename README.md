@@ -55,7 +55,7 @@ Figures from the model say so.
 | powerdown_current (worst of both entries) | at most 500 nA at ff_hot | | | 415.2 nA |
 | loop_stability (worst of 0.65, 0.8 and 0.9 V) | at least 45 deg | 59.2 deg | 62.7 deg | 55.1 deg |
 | startup (2 pF on IBIAS, 0.8 uA rising from zero over 0.2 us from EN) | at most 1 us | 0.74 us | 0.74 us | 0.64 us |
-| model_delay (model against transistors, larger error of both edges) | within 10 % | 5.5 % | 8.0 % | 4.5 % |
+| model_delay (model against transistors, 0.8 V, code 64, larger error of both edges) | within 10 % | 2.3 % | 4.0 % | 2.8 % |
 | logic_bench, logic_reset (Icarus, RTL and netlist, around the model) | 0 | 0, 0 | | |
 | flow_setup, flow_hold (routed, slow and fast Liberty, 5 % derate) | slack 0 or more | 4.70 ns, 0.124 ns | | |
 | flow_route (routing, antenna, slew, capacitance, fanout) | 0 violations | 0 | | |
@@ -72,7 +72,8 @@ Rows of the project's own, from the same run:
 | overload_function (wrong outputs after the twelve 20 mV returns) | 0 | 0 | 0 | 0 |
 | overload_windup (largest departure of the tail gate from its working value over the overload cases) | at most 60 mV | 28.1 mV | 22.1 mV | 34.5 mV |
 | overload_delay_3mv (the same returns at 3 mV about 0 V, reported) | none | 58.5 ns | 50.6 ns | 70.1 ns |
-| model_delay_limit (the model's delay, worse edge, model) | at most 50 ns | 19.35 ns | 16.05 ns | 22.45 ns |
+| model_delay_range (model against transistors, worst of 0.65, 0.8 and 0.9 V and codes 0, 64, 127) | within 10 % | 4.5 % | 7.4 % | 4.6 % |
+| model_delay_limit (the model's delay, 0.8 V, code 64, worse edge, model) | at most 50 ns | 18.75 ns | 15.45 ns | 22.05 ns |
 
 The drawn core passes its own configuration (signoff/core.toml) in the same
 run with SIGNOFF PASS: no error in the kit's DRC deck, an LVS match, an area
@@ -102,14 +103,13 @@ wrong decision of 12 and RDY 5.33 us after EN.
 | sar_keep_bit | the search keeps every trial bit whatever cmp says | logic_bench reads 64 failures |
 
 The model's calibration over 1000 offsets at each corner (`make records`,
-outside CI, doc/records.rst, on commit 5428327, whose 8 trim samples came
-before the DAC line precharge's devices changed the mismatch draws) leaves at
-most 0.476, 0.378 and 0.594 mV at tt, ss_cold and ff_hot, none over 1 mV. Calibrated at one
-end of the temperature range and read at the other, a part keeps 0.46 to
-0.50 of its pre-trim offset after warming and 0.32 to 0.34 after cooling
-(model, 10 000 offsets), so the datasheet asks for a new calibration after
-a temperature change of more than 90 C to hold 2 mV, and of more than 30 C
-to hold 1 mV, for 99.9 % of parts.
+outside CI, doc/records.rst, on the circuits and model of commit d1b1bea)
+leaves at most 0.477, 0.378 and 0.592 mV at tt, ss_cold and ff_hot, none
+over 1 mV. Calibrated at one end of the temperature range and read at the
+other, a part keeps 0.47 to 0.51 of its pre-trim offset after warming and
+0.32 to 0.33 after cooling (model, 10 000 offsets), so the datasheet asks
+for a new calibration after a temperature change of more than 90 C to hold
+2 mV, and of more than 30 C to hold 1 mV, for 99.9 % of parts.
 
 ![flutail_core](doc/flutail_core.png)
 
@@ -246,7 +246,7 @@ and enable buffers from 100 ps ramps where today's have 1 ns.
 | trim | one DC sweep about each code's predicted trip point, then the currents and gm at code 64, analog only | 84.0 s |
 | func | 7.6 us, logic on transistors with wire loads, step at most 200 ps | 1293 s |
 | pd | 10.52 us, logic on transistors with wire loads, step at most 200 ps, at ff_hot | 1898 s |
-| model | three block decks, a 300 ns transistor step and the model in Icarus | 22.5 s |
+| model | two block decks and a 300 ns transistor step at each of nine operating points (three common modes by three codes), step at most 0.2 ns, and the model in Icarus at each | 181 s (on 2026-12-27, one other run on the machine) |
 | logic | 26 calibrations of the model with the logic in Icarus and two reset runs, no corner | 15.5 s |
 | flow | the kit's OpenROAD flow on flutail_ctrl and two timing sessions, no corner | 117 s (before the wire loads) |
 
