@@ -34,8 +34,8 @@ proc expect_trip {name case code expected} {
     }
 }
 
-proc expect_step {name expected} {
-    if {[catch {model_step $name} found]} {
+proc expect_step {name expected {case ""} {code 64} {common_mode 0.8}} {
+    if {[catch {model_step $name $case $code $common_mode} found]} {
         report $name $found
         return
     }
@@ -89,22 +89,9 @@ expect_step_failure model_tb_missing "cannot read"
 # one point of the grid: 200 fF below balance at 0.9 V and code 127 doubles
 # the time constant of the rise there, 150 fF halfway to it at 0.85 V, and
 # the rest of the grid keeps 100 fF
-proc expect_point {name case code common_mode expected} {
-    if {[catch {model_step $name $case $code $common_mode} found]} {
-        report $name $found
-        return
-    }
-    set problems {}
-    foreach edge {rise fall} value $expected {
-        if {abs([dict get $found $edge] - $value) > 0.15} {
-            lappend problems "$edge [format %.3f [dict get $found $edge]] ns, expected $value"
-        }
-    }
-    report $name [join $problems {; }]
-}
-expect_point grid_point model_tb_grid 127 0.9 {15.91 9.98}
-expect_point grid_between model_tb_grid 127 0.85 {12.45 9.98}
-expect_point grid_elsewhere model_tb_grid 64 0.9 {8.98 9.98}
+expect_step grid_point {15.91 9.98} model_tb_grid 127 0.9
+expect_step grid_between {12.45 9.98} model_tb_grid 127 0.85
+expect_step grid_elsewhere {8.98 9.98} model_tb_grid 64 0.9
 expect_step_failure model_tb_off_grid "not a point of the grid"
 expect_step_failure model_tb_part_grid "gm has no grid"
 
