@@ -120,7 +120,7 @@ records: netlists layout $(RECORDS_CONFIG)
 	rm -rf $(BUILD)/records
 	@mkdir -p $(BUILD)/records
 	signoff sim $(CONFIG) trim --corner tt --samples 8 -j $(RECORDS_JOBS) --out $(BUILD)/records/trim
-	signoff sim $(RECORDS_CONFIG) model --corner $$(tclsh scripts/records_corners.tcl --list) -j $(RECORDS_JOBS) \
+	signoff sim $(RECORDS_CONFIG) model_range --corner $$(tclsh scripts/records_corners.tcl --list) -j $(RECORDS_JOBS) \
 	    --out $(BUILD)/records/model
 	tclsh scripts/records.tcl $(BUILD)/records | tee $(BUILD)/records/summary.txt
 

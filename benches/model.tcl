@@ -142,49 +142,61 @@ proc model::point_folder {dir common_mode code} {
     return [file join $dir [string range [suffix $common_mode $code] 1 end]]
 }
 
+# at the main point alone, every parameter takes that point's value; over
+# the grid, each point's parameters are its own
 proc model::main {arguments} {
     variable common_modes
     variable codes
     variable main_point
-    if {[llength $arguments] != 0} {
-        error "usage: tclsh benches/model.tcl"
+    if {$arguments eq "point"} {
+        set points [list $main_point]
+    } elseif {$arguments eq "grid"} {
+        set points [concat {*}[lmap common_mode $common_modes {
+            lmap code $codes {list $common_mode $code}
+        }]]
+    } else {
+        error "usage: tclsh benches/model.tcl point|grid"
     }
     set dir [table::folder]
     set supply [table::supply]
 
     # block runs and the transistor step at each operating point
     set grid [dict create]
-    foreach common_mode $common_modes {
-        foreach code $codes {
-            set point [point_folder $dir $common_mode $code]
-            file mkdir $point
-            set at [list vcm $common_mode code $code]
-            ngspice model_blocks $point $at
-            set blocks [file join $point blocks.txt]
-            set first [model_params::first_stage [model_params::read_blocks $blocks] $blocks $code]
-            set trip [dict get $first trip]
-            ngspice model_stage2 $point [list {*}$at trip $trip amp [dict get $first signal]]
-            ngspice model_step $point [list {*}$at trip $trip]
-            dict set grid [list $common_mode $code] [model_params::point $point $code $supply]
-        }
+    foreach key $points {
+        lassign $key common_mode code
+        set point [point_folder $dir $common_mode $code]
+        file mkdir $point
+        set at [list vcm $common_mode code $code]
+        ngspice model_blocks $point $at
+        set blocks [file join $point blocks.txt]
+        set first [model_params::first_stage [model_params::read_blocks $blocks] $blocks $code]
+        set trip [dict get $first trip]
+        ngspice model_stage2 $point [list {*}$at trip $trip amp [dict get $first signal]]
+        ngspice model_step $point [list {*}$at trip $trip]
+        dict set grid $key [model_params::point $point $code $supply]
     }
     set parameters [dict get $grid $main_point]
     set parameter_file [file join $dir flutail_params.txt]
-    model_params::write $parameter_file $parameters $grid
-    set lines [model_params::figures $parameters $grid]
+    if {$arguments eq "point"} {
+        model_params::write $parameter_file $parameters
+        set lines [model_params::figures $parameters]
+    } else {
+        model_params::write $parameter_file $parameters $grid
+        set lines [model_params::figures $parameters $grid]
+    }
 
     # the same step on the model, about its own trip point
     set binary [compile]
     set compared {}
-    dict for {key -} $grid {
+    foreach key $points {
         lassign $key common_mode code
         set point [point_folder $dir $common_mode $code]
         set model [edges [icarus $binary $point $parameter_file $code $common_mode $supply] $supply]
         set transistors [edges [file join $point step.txt] $supply]
-        lappend compared {*}[compare $model $transistors [suffix $common_mode $code]]
-        if {$key eq $main_point} {
-            lappend lines {*}[compare $model $transistors]
+        if {$arguments eq "point"} {
+            return [list {*}$lines {*}[compare $model $transistors]]
         }
+        lappend compared {*}[compare $model $transistors [suffix $common_mode $code]]
     }
     return [list {*}$lines {*}$compared [worst $compared]]
 }

@@ -570,10 +570,10 @@ The parameters are read from a file given by +flutail_params=FILE, in SI
 units with delays in ns. A line "name value" sets a parameter of the part,
 or an operating point's parameter at every point of the grid, and a line
 "name common_mode code value" sets one point of the grid. +flutail_offset=VOLTS
-sets the input offset. The defaults are the tt values of the model bench.
+sets the input offset. The defaults are the tt values of the grid bench.
 
-The model bench writes the file of each corner from block decks at that
-corner, run at every point of the grid. The first deck finds the trip point
+The model's grid bench (model_range) writes the file of each corner from
+block decks at that corner, run at every point of the grid. The first deck finds the trip point
 of the code and reads d2 at it and 20 mV either side, the currents, the
 floor, and the first stage's transconductance and output conductance from
 d2's responses to the input and to a current at 10 Hz, with gm_lag from
@@ -586,10 +586,12 @@ I), and delay_rise and delay_fall are the times from d2 through balance to
 OUT. The part's parameters are taken at 0.8 V and code 64, where the offset
 puts the model's trip point on the measured one. The bench then steps the
 transistors (benches/model_step.cir) and the model 20 mV either side of
-their own trip points at every point of the grid, so the delay figures of
-the model rows compare the two at each.
+their own trip points at every point of the grid. The model bench (model)
+runs the same decks at 0.8 V and code 64 alone, with every parameter at that
+point's value, which is also the grid's value there, for the rows at that
+point.
 
-.. list-table:: Model parameters at 0.8 V and code 64, with the least and largest over the grid (model bench, extracted)
+.. list-table:: Model parameters at 0.8 V and code 64, with the least and largest over the grid (grid bench, extracted)
    :header-rows: 1
 
    * - Parameter
@@ -648,7 +650,7 @@ the model rows compare the two at each.
 gm_lag contains the 10 kOhm source impedance of the benches at each input,
 and a chip simulation with another source impedance should change it.
 
-.. list-table:: Model delay against transistors at each point of the grid, larger error of both edges (model bench, model against extracted)
+.. list-table:: Model delay against transistors at each point of the grid, larger error of both edges (grid bench, model against extracted)
    :header-rows: 1
 
    * - Common mode, code

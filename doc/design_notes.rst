@@ -1507,13 +1507,25 @@ interpolates them linearly in common mode and code and looks them up only
 when either moves: the logic bench took 99.1 s with a lookup at every 0.1 ns
 step and 17.2 s with it, against 15.5 s before the grid. model_delay at
 0.8 V and code 64 reads 2.3 %, 4.0 % and 2.8 % (was 5.5 %, 8.0 % and 4.5 %).
-The bench runs 27 decks and 9 model runs in place of 3 decks and 1, about
-185 s of CPU at each corner against 23 s before
-(``signoff sim signoff/flutail.toml model --corner tt``).
+The first clean-clone CI run with all nine points in the one model bench
+failed the planted fault weak_iref: with the loop's reference at one finger
+the tail carries less than the 127 units of the DAC, so at code 0 the pair
+cannot balance the trim current, the block deck at 0.65 V and code 0 found
+no trip point within 60 mV, and the bench stopped at every corner before
+model_delay_limit had a value, which signoff counts as a crash and not a
+catch. No trip point exists there for that circuit, so no search range
+cures it. The main point and the grid are now two benches from the same
+script: model runs the decks at 0.8 V and code 64 with every parameter at
+that point's value (the grid's value there), for model_delay,
+model_delay_limit and the fault (148.15 ns at tt with the fault, 24.4 s),
+and model_range runs all nine points for model_delay_range and writes the
+parameter file that the records use. At tt model takes 23.7 s of CPU and
+model_range 166.2 s, against 23 s for the bench of three decks
+(``signoff sim ... --corner tt``, /usr/bin/time, user plus system).
 
-Over the 43 corners of the records (``make records``) model_delay reads
-1.33 % to 4.31 % (was up to 9.23 %) and the worst of the nine points 3.54 %
-to 9.68 %, the largest at ss, 1.08 V and 60 C, 0.9 V and code 0, where the
+Over the 43 corners of the records (``make records`` on d1b1bea, the grid
+in the one bench) model_delay reads 1.33 % to 4.31 % (was up to 9.23 %) and
+the worst of the nine points 3.54 % to 9.68 %, the largest at ss, 1.08 V and 60 C, 0.9 V and code 0, where the
 model's falling edge is 1.5 ns early (14.05 ns against 15.56 ns) with d2's
 low level only 77 mV below balance. That is inside the 10 % limit but
 closer to it than any corner of the specification. The logic on the new

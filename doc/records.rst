@@ -9,10 +9,10 @@ steps:
    signoff/flutail.toml trim --corner tt --samples 8 -j 3 --out
    build/records/trim``). Its pre-trim offsets give the sigma of the drawn
    offsets.
-2. The model bench at tt and at every corner of the drift (``signoff sim
-   signoff/records/flutail_records.toml model --corner ... -j 3 --out
-   build/records/model``), which writes the model's parameter file of each
-   corner from its block runs.
+2. The model's grid bench at tt and at every corner of the drift
+   (``signoff sim signoff/records/flutail_records.toml model_range --corner
+   ... -j 3 --out build/records/model``), which writes the model's parameter
+   file of each corner from its block runs at every point of its grid.
 3. ``tclsh scripts/records.tcl build/records``, which draws 1000 offsets from
    a normal distribution with seed 7 and runs one calibration for each offset
    at tt, ss_cold and ff_hot, and then the drift below. Each calibration is
@@ -234,16 +234,18 @@ is a fixed share of the tail and follows the same I/gm.
 Model step
 ----------
 
-The model steps at 0.5 ns in these runs against 0.1 ns in the model bench.
+The model steps at 0.5 ns in these runs against 0.1 ns in the grid bench.
 The script runs the tt set at both steps, and all 1000 codes agree.
 
 Run time
 --------
 
-``make records RECORDS_JOBS=4`` took about 63 minutes of wall time, with a
-model bench and the project's tests running beside it for part of that
-time; its CPU time was not measured. The model bench now runs 27 decks at
-each of its 43 corners (about 180 s of CPU at tt), so it takes most of the
-run. In an earlier run on the model bench of three decks, ``make records
+``make records RECORDS_JOBS=4`` took about 63 minutes of wall time, with
+three model benches and the project's tests running beside it for part of
+that time; its CPU time was not measured. The grid bench runs 27 decks at
+each of its 43 corners (166 s of CPU at tt), so it takes most of the run.
+The run above was made on d1b1bea, whose model bench ran the grid under the
+name model; the grid bench of later commits runs the same decks and model.
+In an earlier run on a model bench of three decks, ``make records
 RECORDS_JOBS=2`` took 3601 s of CPU time and 2269 s of wall time, with the
 script at 728 s, of which the draw of 10 000 offsets takes about 30 s.

@@ -250,14 +250,14 @@ proc records::drift {folder offsets name logic} {
         set temperatures $records_corners::temperatures
         set ends [list [lindex $corners 0] [lindex $corners end]]
         foreach corner $corners temperature $temperatures {
-            set parameters($temperature) [parameters [file join $folder model spec model $corner flutail_params.txt]]
+            set parameters($temperature) [parameters [file join $folder model spec model_range $corner flutail_params.txt]]
             set pretrim($temperature) [lmap offset $offsets {
                 expr {$offset + [dict get $parameters($temperature) offset]}
             }]
             set codes($temperature) [lmap offset $pretrim($temperature) {search $parameters($temperature) $offset}]
             if {$logic && $corner in $ends} {
                 set found [calibrate [file join $folder drift $corner] \
-                    [file join $folder model spec model $corner flutail_params.txt] $pretrim($temperature) $step_ns]
+                    [file join $folder model spec model_range $corner flutail_params.txt] $pretrim($temperature) $step_ns]
                 set differ 0
                 foreach code $codes($temperature) other $found {
                     incr differ [expr {$code != $other}]
@@ -351,7 +351,7 @@ proc records::main {arguments} {
     set all_codes [dict create]
     set all_residuals [dict create]
     foreach corner $corners {
-        set parameter_file [file join $folder model spec model $corner flutail_params.txt]
+        set parameter_file [file join $folder model spec model_range $corner flutail_params.txt]
         set parameters [parameters $parameter_file]
         set codes [calibrate [file join $folder calibration $corner] $parameter_file $offsets $step_ns]
         if {$corner eq [lindex $corners 0]} {

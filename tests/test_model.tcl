@@ -136,6 +136,16 @@ if {[catch {model::compare {rise 10 fall 10} {rise 0 fall 10}} message]} {
     report compare_no_delay "no failure"
 }
 
+# the bench runs at the main point or over the grid, and nothing else
+set env(SIGNOFF_DIR) $scratch
+foreach arguments {{} {points} {grid point}} {
+    if {![catch {model::main $arguments} message]} {
+        report "main_arguments_[llength $arguments]" "no failure: $message"
+    } else {
+        report "main_arguments_[llength $arguments]" [expr {[string match "usage:*" $message] ? "" : $message}]
+    }
+}
+
 # bad tables
 set env(SIGNOFF_DIR) $scratch
 foreach {name path pattern} [list \

@@ -72,7 +72,7 @@ Rows of the project's own, from the same run:
 | overload_function (wrong outputs after the twelve 20 mV returns) | 0 | 0 | 0 | 0 |
 | overload_windup (largest departure of the tail gate from its working value over the overload cases) | at most 60 mV | 28.1 mV | 22.1 mV | 34.5 mV |
 | overload_delay_3mv (the same returns at 3 mV about 0 V, reported) | none | 58.5 ns | 50.6 ns | 70.1 ns |
-| model_delay_range (model against transistors, worst of 0.65, 0.8 and 0.9 V and codes 0, 64, 127) | within 10 % | 4.5 % | 7.4 % | 4.6 % |
+| model_delay_range (model against transistors, larger error of both edges, worst of 0.65, 0.8 and 0.9 V and codes 0, 64, 127) | within 10 % | 4.5 % | 7.4 % | 4.6 % |
 | model_delay_limit (the model's delay, 0.8 V, code 64, worse edge, model) | at most 50 ns | 18.75 ns | 15.45 ns | 22.05 ns |
 
 The drawn core passes its own configuration (signoff/core.toml) in the same
@@ -246,11 +246,12 @@ and enable buffers from 100 ps ramps where today's have 1 ns.
 | trim | one DC sweep about each code's predicted trip point, then the currents and gm at code 64, analog only | 84.0 s |
 | func | 7.6 us, logic on transistors with wire loads, step at most 200 ps | 1293 s |
 | pd | 10.52 us, logic on transistors with wire loads, step at most 200 ps, at ff_hot | 1898 s |
-| model | two block decks and a 300 ns transistor step at each of nine operating points (three common modes by three codes), step at most 0.2 ns, and the model in Icarus at each | 181 s (on 2026-12-27, one other run on the machine) |
+| model | two block decks and a 300 ns transistor step at 0.8 V and code 64, step at most 0.2 ns, and the model in Icarus | 23.7 s (2026-12-27, one other run on the machine) |
+| model_range | the same at each of nine operating points (three common modes by three codes) | 166.2 s (2026-12-27, nothing else running) |
 | logic | 26 calibrations of the model with the logic in Icarus and two reset runs, no corner | 15.5 s |
 | flow | the kit's OpenROAD flow on flutail_ctrl and two timing sessions, no corner | 117 s (before the wire loads) |
 
-A whole `signoff run signoff/flutail.toml` makes 70 runs. The faults add
+A whole `signoff run signoff/flutail.toml` makes 73 runs. The faults add
 three trim runs (trim_polarity), three model runs (weak_iref) and one logic
 run (sar_keep_bit). The function and power-down decks are about two thirds
 of the CPU and set the wall time, and they keep their 200 ps step limit and
