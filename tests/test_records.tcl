@@ -120,7 +120,7 @@ report records_corners_text [expr {[regexp -all {\[\[corner\]\]} $text] == 40 &&
 set drift_folder [file join $scratch drift]
 foreach process $records::processes {
     foreach corner [records_corners::corners $process] temperature $records_corners::temperatures {
-        set dir [file join $drift_folder model spec model $corner]
+        set dir [file join $drift_folder model spec model_range $corner]
         file mkdir $dir
         set chan [open [file join $dir flutail_params.txt] w]
         puts $chan "gm [expr {2e-4 * 300.0 / ($temperature + 273.15)}]\nitail 25e-6\niu 5e-9\noffset 0"
