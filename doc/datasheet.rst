@@ -216,8 +216,9 @@ mode 0.8 V, OUT loaded by one sg13g2_inv_1 input and 20 fF, inputs through
      - 85 C
      - bcs
 
-The figures below come from the CI job (``.ci/run``) on clean clones of
-commits fec99b0 and 62ebba3 on 2026-12-26, which gave the same figures.
+The figures below come from the CI job (``.ci/run``) on a clean clone of
+commit 21fd0c1 on 2026-12-27. Every figure but those of the model's rows is
+the same as in the runs of fec99b0 and 62ebba3 on 2026-12-26.
 Each figure names its source: *extracted* is
 every block on transistors with flutail_core from its extracted layout
 (Magic, capacitance only) and the other blocks from their schematics with
@@ -710,7 +711,7 @@ while the other stays at 0.8 V must give a known and right OUT. The reset
 test samples OUT, RDY, TRIM, cal and eq every 10 ns from the first clock
 edge after reset, through three enables.
 
-The CI run of fec99b0 runs every case above, the one with both inputs at
+The CI run of 21fd0c1 runs every case above, the one with both inputs at
 VSS among them.
 
 .. list-table:: Logic results

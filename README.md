@@ -32,8 +32,9 @@ other blocks are schematics.
 
 The datasheet (doc/datasheet.rst) describes the IP for its users, with every
 figure, its plots and the model's parameters. The figures below come from the
-CI job (`.ci/run`) on clean clones of commits fec99b0 and 62ebba3 on
-2026-12-26, which gave the same figures.
+CI job (`.ci/run`) on a clean clone of commit 21fd0c1 on 2026-12-27. Every
+figure but those of the model's rows is the same as in the runs of fec99b0
+and 62ebba3 on 2026-12-26, whose circuits and other benches are the same.
 flutail_core is simulated from its extracted layout (Magic, capacitance only)
 in every bench, every other block from its schematic (leaf cells netlisted
 by xschem, with junction areas and estimated wire loads), and the logic from
@@ -99,7 +100,7 @@ wrong decision of 12 and RDY 5.33 us after EN.
 |---|---|---|
 | trim_polarity | trim steering swapped between d1 and d2, in the generator and the schematic | trim_slope reads -47.8 to -74.8 mV |
 | pair_centroid | pair fingers placed A A B B | the project's layout rules (pair centroid offset) |
-| weak_iref | Iref device in flutail_loop drawn as one finger of eleven | model_delay_limit reads 111.4 to 146.3 ns |
+| weak_iref | Iref device in flutail_loop drawn as one finger of eleven | model_delay_limit reads 111.95 to 148.15 ns |
 | sar_keep_bit | the search keeps every trial bit whatever cmp says | logic_bench reads 64 failures |
 
 The model's calibration over 1000 offsets at each corner (`make records`,
@@ -266,25 +267,22 @@ deck's decisions come closer together (7.6 us in place of 8.4 us), pd ends
 0.2 us sooner, and the trim bench searches each code about its predicted
 trip point (84 s in place of 186 s, on six runs).
 
-A whole `.ci/run` on a clean clone of commit 62ebba3 (the circuits and
-benches of fec99b0), with an empty HOME and nothing else running, took
-2253 s of wall time and 10488 s of CPU (user and system, by
-`/usr/bin/time`) on 8 cores on 2026-12-26, with exit status 0: SIGNOFF PASS
-for core.toml and for flutail.toml, with every row met, the four planted
-faults caught (three in flutail.toml, pair_centroid in core.toml), the
-layout rules clean, 288 of the project's 288 tests passed, and only the CI
-time on the pending list. The rows of flutail.toml took 1998 s, which pd at
-ff_hot (started first, about 33 minutes of CPU) sets, and the planted faults
-233 s after them. An earlier run of fec99b0, with five hand-run simulations
-sharing the machine for its last 11 minutes, took 2092 s and 10207 s with
-the same figures. That is past the 30 minutes and 2.5 CPU-hours that CI aims
-at, and past the 25 minutes and 2.1 CPU-hours that the next rows need. The
-run of 4715731 took 1729 s and 8871 s with the decks before this change, on
-the machine of that day. Here the new function deck costs about the same
-per simulated microsecond as the old one (func at tt to 2.5 us: 495 s
-against 485 s for commit 26679b2, under the same load), so the rise does not
-come from the decks' cost per microsecond, and the two machines were not
-compared directly. The step limit, which sets the cost of the four
-whole-circuit runs, stays for the reason above, and the CI time stays on the
-pending list. On a machine with 2 cores the same work would take about
-90 minutes, by the CPU time.
+A whole `.ci/run` on a clean clone of commit 21fd0c1, with an empty HOME
+and nothing else running, took 2808 s of wall time and 14706 s of CPU (user
+and system, by `/usr/bin/time`) on 8 cores on 2026-12-27, with exit status
+0: SIGNOFF PASS for core.toml and for flutail.toml, with every row met, the
+four planted faults caught (three in flutail.toml, pair_centroid in
+core.toml), the layout rules clean, 310 of the project's 310 tests passed,
+and only the CI time on the pending list. The rows of flutail.toml took
+2521 s, which pd at ff_hot (started first, 2520 s) sets, and the planted
+faults 255 s after them. The model benches add about 500 s of CPU to the
+run of 62ebba3 (model_range 166 s at each corner, model 24 s at each corner
+and for each of the three fault runs, against six runs of 23 s before).
+The rest of the rise from 10488 s comes from decks that did not change:
+func took about 2000 s at each corner and pd 2520 s in this run against
+about 1150 s and 1998 s on 2026-12-26, and the run of 401b5f5 an hour
+earlier, with the same decks, took 2928 s and 14338 s. That is past the
+30 minutes and 2.5 CPU-hours that CI aims at. The step limit, which sets
+the cost of the four whole-circuit runs, stays for the reason above, and
+the CI time stays on the pending list. On a machine with 2 cores the same
+work would take about 120 minutes, by the CPU time.
